@@ -1,0 +1,123 @@
+=======================================
+zd_driver, findings of the design review
+=======================================
+
+1. Findings
+===========
+
+The plan of the driver was reviewed before any design work, and the cases
+below came out of that review and of a second reading of the plan. Each row
+names the case that fails, its severity, the fix and the test or run that
+covers it. A finding whose part is not built yet names the row of the pending
+list under which it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test, run or pending row
+   * - 1
+     - Edges counted from a zero state pick start-up edges. At ss 27 C and
+       0.3 V the falling delay grows over the first six cycles (79 ns to
+       117 ns), so a third-cycle figure is optimistic.
+     - medium
+     - Every measure of the tran bench is windowed on its own edge and the
+       sixth cycle is measured. ``settle_cycles`` prints the first cycle
+       whose delays lie within 2 % of the sixth.
+     - ``bench-2.1`` (a stand-in whose first edges are slow reports the
+       sixth-cycle edge and a settle cycle above 1)
+   * - 2
+     - A stuck output (lvt devices swapped, a quarter of CB) forms no
+       crossing, the measure fails and the run is voided instead of failing
+       its rows.
+     - high
+     - A crossing is timed only when the window holds it, otherwise the
+       delay is the half period. Swing is sampled at fixed times.
+     - ``bench-1.1`` and ``bench-1.2`` (the driver without MN prints a delay
+       of 3125 ns and a swing of -0.16 %). The mismatch bench is not built,
+       see ``driver:spec:yield``.
+   * - 3
+     - The quarter-CB fault was expected to survive, but energy-optimal
+       sizing puts CB near the delay bound, and a quarter of it leaves a gain
+       of about 1.8.
+     - high
+     - The fault is applied to the sized design and must fail the gain row.
+       A survivor is listed, never caught by weakening the design.
+     - The ratio bench and the params file are not built yet, see
+       ``driver:spec:boost_gain`` and ``driver:faults``.
+   * - 4
+     - MUP leaks through MTP into XP while GP is held, and the next rising
+       edge of IN kicks XP above VSS (0.53 V at ff 85 C, 0.4 V with MUP at
+       2/0.35 um).
+     - medium
+     - MUP is drawn at 4/0.5 um. Junction areas are in every netlist, and
+       the forward bias is printed at 0.4 V and 0.6 V.
+     - The stress bench. The junction bias rows are unmet (see Section 2),
+       so ``driver:spec:junction_bias`` and ``driver:spec:junction_bias_low``
+       stay open.
+   * - 5
+     - MIN conducts for the whole low phase. At 3 um the supply current with
+       the clock stopped low is about 100 nA at tt 27 C, twice the leakage
+       row.
+     - medium
+     - MIN is drawn at 1.5/0.35 um, and LVS holds the layout to that size.
+     - The leakage bench is not built yet, see ``driver:spec:leakage``.
+   * - 6
+     - Verilog delays taken from the latest sign-off report cannot be
+       rebuilt from a clean checkout.
+     - medium
+     - A committed corner-delay table, written after a passing run.
+     - Not built yet, see ``zarin:handover``.
+   * - 7
+     - The yield limits are in seconds and as a fraction, while the bench
+       figures are in ns and percent, so a direct comparison passes every
+       sample.
+     - medium
+     - The pass figure is formed in the units of the parameters.
+     - The mismatch bench is not built yet, see ``driver:spec:yield``.
+   * - 8
+     - Tool inputs: a missing table built silently, tables without identity,
+       any installed kit accepted, ``M`` and trailing text undefined.
+     - medium
+     - Identity headers, errors naming the ``zarin char`` command, ``m`` is
+       milli, unknown kits refused.
+     - The tool is not built yet, see ``zarin:char`` and ``zarin:size``.
+   * - 9
+     - The planted Cgg fault moves the worse delay at tt 27 C, 0.4 V and
+       10 pF by only 9 %, inside the 25 % window.
+     - high
+     - Both edges are compared apart, and a 0.3 V point joins the 2, 10 and
+       40 pF points.
+     - Not built yet, see ``zarin:agreement`` and ``zarin:cgg-fault``.
+   * - 10
+     - The gain, energy and leakage rows were held at tt 27 C only, although
+       the specification names the typical process at every temperature.
+     - high
+     - The locked rows hold at tt -20 C, 27 C and 85 C.
+     - The energy row is measured at the three temperatures by the tran
+       bench. The gain and leakage rows are open, see
+       ``driver:spec:boost_gain`` and ``driver:spec:leakage``.
+   * - 11
+     - The sizing search has no condition that the boost lasts for the half
+       period, so minimising energy shrinks CB until the boost droops inside
+       the high phase, and a slow requested clock is never checked.
+     - high
+     - The hold of XN and XP for half a period of the requested clock at
+       ff 85 C is a constraint of the search (sizing rules, Section 3).
+     - The tool is not built yet, see ``zarin:size``. The droop shows today
+       on the drawn design, see ``hold-1.1``.
+   * - 12
+     - A restart test that stops the clock only low misses the stop high.
+       Held high, XN drains towards VDD, and the next falling edge of IN
+       takes it to about 0 V, so MRN's p+ at VDD is forward-biased against
+       its n-well.
+     - medium
+     - The stress bench stops the clock low and then high, for ten periods
+       each, and reports the worse case.
+     - The stress bench. After the stop high XN falls to about 0.04 V and
+       MRN's source junction sees 0.56 V at ff 27 C, 0.6 V on the schematic.
+       The junction bias rows stay open.

@@ -1,0 +1,716 @@
+# ============================================================================
+# zd_driver.tcl -- Magic layout of the bootstrapped driver
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Entry guard
+# ----------------------------------------------------------------------------
+# Magic reports an error in its script and still exits 0, so the script runs
+# itself again under catch and exits 1 on any error.
+
+if {![info exists zd_driver_inner]} {
+    set zd_driver_inner 1
+    if {[catch {source [info script]; main} problem]} {
+        puts stderr "zd_driver.tcl: $problem"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+# MIM-to-MIM spacing: capm edge of CN to capm edge of CP (rule capm.2a: 0.84).
+set mim_gap 2.0
+
+# Device sizes: W is the total width, split over nf fingers.
+set SIZES [dict create \
+    MN  {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
+    MP  {model pfet_01v8_lvt W 40  L 0.35 nf 8} \
+    MRN {model pfet_01v8_lvt W 1   L 0.35 nf 1} \
+    MTN {model pfet_01v8_lvt W 5   L 0.35 nf 1} \
+    MDN {model nfet_01v8_lvt W 6   L 0.35 nf 1} \
+    MRP {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
+    MTP {model nfet_01v8_lvt W 5   L 0.35 nf 1} \
+    MUP {model pfet_01v8_lvt W 4   L 0.5  nf 1} \
+    MIP {model pfet_01v8_lvt W 6   L 0.35 nf 1} \
+    MIN {model nfet_01v8_lvt W 1.5 L 0.35 nf 1} \
+    CN  {model cap_mim_m3_1  W 22.2 L 22.2} \
+    CP  {model cap_mim_m3_1  W 22.2 L 22.2} \
+]
+
+# Strip nets of each transistor (strips alternate even/odd from the left),
+# which strips tie the device's guard ring (body), and, for reading, the gate
+# net (gates are wired by the route_* procedures).
+set NETS [dict create \
+    MN  {even VSS odd OUT body even gate GN} \
+    MP  {even VDD odd OUT body even gate GP} \
+    MRN {even VDD odd XN  body odd  gate GN} \
+    MTN {even GN  odd XN  body odd  gate INB} \
+    MDN {even GN  odd VSS body odd  gate INB} \
+    MIN {even INB odd VSS body odd  gate XN} \
+    MIP {even INB odd VDD body odd  gate IN} \
+    MUP {even GP  odd VDD body odd  gate INB} \
+    MTP {even GP  odd XP  body odd  gate INB} \
+    MRP {even VSS odd XP  body odd  gate IN} \
+]
+
+# Wire widths and spacings.
+set WIRE [dict create \
+    track 0.5  track_gap 0.4  rail 0.8  out 1.0  riser 0.26 \
+    m3 0.4  m3_supply 0.8  m4_stub 0.6 \
+    ring 0.6  tap_gap 0.4  well_gap 1.4 \
+]
+
+# Floorplan anchors (y of row A's ring bottoms is 0).
+set PLAN [dict create \
+    axis_gap 1.0  rowB_gate_y -5.0  MN_x -3.0  MP_x 6.0 \
+    c1b_y 8.85  c1a_y 9.75  via3_y 11.0  capm_bottom 13.0  ring_margin 1.2 \
+]
+
+set GDS_OUT build/gds/zd_driver.gds
+set LEF_OUT build/lef/zd_driver.lef
+set TOP zd_driver
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (all coordinates in microns, snapped to the 5 nm grid)
+# ----------------------------------------------------------------------------
+
+proc um {v} {
+    return [format "%.3fum" [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [expr {min($x0, $x1)}]; set xb [expr {max($x0, $x1)}]
+    set ya [expr {min($y0, $y1)}]; set yb [expr {max($y0, $y1)}]
+    box values [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $layer
+}
+
+# A rectangle of width w centred on a horizontal or vertical line.
+proc hwire {layer x0 x1 y w} { rect $layer $x0 [expr {$y - $w/2.0}] $x1 [expr {$y + $w/2.0}] }
+proc vwire {layer x y0 y1 w} { rect $layer [expr {$x - $w/2.0}] $y0 [expr {$x + $w/2.0}] $y1 }
+
+proc sq {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+# Vias with their metal enclosures (as in sky130::via*_draw).
+proc mcon_at {x y} {
+    sq mcon $x $y 0.085
+    rect m1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+}
+proc via1_at {x y} {
+    sq via1 $x $y 0.13
+    rect m1 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
+    rect m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+}
+proc via2_at {x y} {
+    sq via2 $x $y 0.14
+    rect m2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+    rect m3 [expr {$x-0.19}] [expr {$y-0.165}] [expr {$x+0.19}] [expr {$y+0.165}]
+}
+proc via3_at {x y} {
+    sq via3 $x $y 0.16
+    sq m4 $x $y 0.165
+    rect m3 [expr {$x-0.21}] [expr {$y-0.16}] [expr {$x+0.21}] [expr {$y+0.16}]
+}
+# m1 up to m3 at one point.
+proc stack13 {x y} { via1_at $x $y; via2_at $x $y }
+
+# A closed tap ring on the centre line of box (x0 y0 x1 y1): diffusion,
+# contacts and li on every side; m1 and mcon too when metal is 1.
+proc tap_ring {diff cont x0 y0 x1 y1 width metal} {
+    set h [expr {$width / 2.0}]
+    foreach layer [list $diff li] {
+        hwire $layer [expr {$x0-$h}] [expr {$x1+$h}] $y0 $width
+        hwire $layer [expr {$x0-$h}] [expr {$x1+$h}] $y1 $width
+        vwire $layer $x0 [expr {$y0-$h}] [expr {$y1+$h}] $width
+        vwire $layer $x1 [expr {$y0-$h}] [expr {$y1+$h}] $width
+    }
+    # Contact strips stop short of the corners so that no two cross.
+    set e 0.4
+    set cuts [list $cont]
+    if {$metal} { lappend cuts mcon }
+    foreach layer $cuts {
+        hwire $layer [expr {$x0+$e}] [expr {$x1-$e}] $y0 0.17
+        hwire $layer [expr {$x0+$e}] [expr {$x1-$e}] $y1 0.17
+        vwire $layer $x0 [expr {$y0+$e}] [expr {$y1-$e}] 0.17
+        vwire $layer $x1 [expr {$y0+$e}] [expr {$y1-$e}] 0.17
+    }
+    if {$metal} {
+        hwire m1 [expr {$x0-$h}] [expr {$x1+$h}] $y0 $width
+        hwire m1 [expr {$x0-$h}] [expr {$x1+$h}] $y1 $width
+        vwire m1 $x0 [expr {$y0-$h}] [expr {$y1+$h}] $width
+        vwire m1 $x1 [expr {$y0-$h}] [expr {$y1+$h}] $width
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Devices: one generated subcell each, and its geometry
+# ----------------------------------------------------------------------------
+# GEO(name,key): ring (tap centre-line box), diff (diffusion box), strips
+# (x of the source/drain strips), gate_y (poly contact row), tap (half width
+# of the ring's tap), all relative to the subcell's origin.
+
+# Subcell of a device; CP is an instance of CN's cell, reflected.
+proc cell_of {name} {
+    global TOP
+    if {$name eq "CP"} { set name CN }
+    return ${TOP}_$name
+}
+
+proc i2um {values} { return [lmap v $values {magic::i2u $v}] }
+
+proc generate {name} {
+    global SIZES GEO TOP
+    set s [dict get $SIZES $name]
+    set model [dict get $s model]
+    set cell [cell_of $name]
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    if {$model eq "cap_mim_m3_1"} {
+        set params [dict create w [dict get $s W] l [dict get $s L]]
+    } else {
+        set nf [dict get $s nf]
+        set params [dict create w [expr {[dict get $s W] / double($nf)}] \
+            l [dict get $s L] nf $nf topc 1 botc 0 guard 1]
+    }
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] $params]
+    sky130::sky130_fd_pr__${model}_draw $params
+    if {$model eq "cap_mim_m3_1"} {
+        # The top plate (m4) lies over the capm; the bottom plate's contact
+        # strip (m4 on m3) lies beyond the capm's right edge.
+        set GEO($name,capm) [layer_box mimcap]
+        set GEO($name,m3)   [layer_box m3]
+        lassign $GEO($name,m3) x0 y0 x1 y1
+        set xc [lindex $GEO($name,capm) 2]
+        set GEO($name,top)  [layer_box m4 [list $x0 $y0 $xc $y1]]
+        set GEO($name,bot)  [layer_box m4 [list $xc $y0 $x1 $y1]]
+        property FIXED_BBOX {}
+        return
+    }
+    set pfet [string match pfet* $model]
+    set GEO($name,ring) [i2um [property FIXED_BBOX]]
+    # No abutment box in the subcells: the top cell's extent is the cell.
+    property FIXED_BBOX {}
+    set GEO($name,diff) [layer_box [expr {$pfet ? "pdiff,pdiffc,pfetlvt" : "ndiff,ndiffc,nfetlvt"}]]
+    lassign $GEO($name,diff) dx0 dy0 dx1 dy1
+    set pitch [expr {[dict get $s L] + 0.29}]
+    set GEO($name,strips) {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend GEO($name,strips) [expr {$dx0 + 0.145 + $i * $pitch}]
+    }
+    set GEO($name,pitch) $pitch
+    set GEO($name,gate_y) [expr {$dy1 + ($pfet ? 0.32 : 0.275)}]
+    set GEO($name,tap) [expr {[lindex $GEO($name,ring) 2] + 0.085}]
+}
+
+# Bounding box (um) of the given layers in the edit cell, within the clip
+# box {x0 y0 x1 y1} (um) if one is given, else within the whole cell.
+proc layer_box {layers {clip {}}} {
+    if {$clip eq ""} {
+        select top cell
+        box values {*}[select bbox]
+    } else {
+        box values {*}[lmap v $clip {um $v}]
+    }
+    select clear
+    select area $layers
+    set b [i2um [select bbox]]
+    select clear
+    return $b
+}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# POS(name) = {x y}: the subcell origin in the top cell.
+
+proc place {name x y {flip 0}} {
+    global POS
+    box values 0 0 0 0
+    getcell [cell_of $name] child 0 0 parent [um $x] [um $y]
+    if {$flip} { sideways }
+    identify $name
+    select clear
+    set POS($name) [list $x $y]
+}
+
+# Origin y that puts a device's ring bottom on y.
+proc ring_bottom_at {name y} {
+    global GEO
+    return [expr {$y - [lindex $GEO($name,ring) 1]}]
+}
+
+# Place names leftwards (dir -1) or rightwards (dir 1) from the tap edge x,
+# ring bottoms on y; returns the far tap edge.
+proc pack {names x dir y gap} {
+    global GEO
+    foreach name $names {
+        set t $GEO($name,tap)
+        set cx [expr {$x + $dir * $t}]
+        place $name $cx [ring_bottom_at $name $y]
+        set x [expr {$cx + $dir * ($t + $gap)}]
+    }
+    return [expr {$x - $dir * $gap}]
+}
+
+# Absolute positions of a placed transistor's features.
+proc strip_x {name i} { global GEO POS; expr {[lindex $POS($name) 0] + [lindex $GEO($name,strips) $i]} }
+proc nstrips {name}   { global GEO; llength $GEO($name,strips) }
+proc gate_y {name}    { global GEO POS; expr {[lindex $POS($name) 1] + $GEO($name,gate_y)} }
+proc gate_x {name}    { global POS; lindex $POS($name) 0 }
+proc diff_bottom {name} { global GEO POS; expr {[lindex $POS($name) 1] + [lindex $GEO($name,diff) 1]} }
+proc ring_abs {name} {
+    global GEO POS
+    lassign $POS($name) x y
+    lassign $GEO($name,ring) x0 y0 x1 y1
+    return [list [expr {$x+$x0}] [expr {$y+$y0}] [expr {$x+$x1}] [expr {$y+$y1}]]
+}
+proc tap_edge {name side} {
+    global GEO POS
+    set x [lindex $POS($name) 0]
+    expr {$side eq "left" ? $x - $GEO($name,tap) : $x + $GEO($name,tap)}
+}
+proc strip_net {name i} {
+    global NETS
+    dict get [dict get $NETS $name] [expr {$i % 2 ? "odd" : "even"}]
+}
+
+# ----------------------------------------------------------------------------
+# Device wiring: strips down to tracks, body ties, gate bars and risers
+# ----------------------------------------------------------------------------
+# Each source/drain strip (m1) is extended down from its diffusion to the
+# y given for its net in dest (a dict net -> y), where a via1 lands on the
+# m2 track; a net given as "m1:y" ends on m1 at y with no via.
+
+proc wire_strips {name dest {extra {}}} {
+    global NETS GEO
+    set body [dict get [dict get $NETS $name] body]
+    set ybot [diff_bottom $name]
+    set ring_y [lindex [ring_abs $name] 1]
+    for {set i 0} {$i < [nstrips $name]} {incr i} {
+        set x [strip_x $name $i]
+        set net [strip_net $name $i]
+        set to [dict get $dest $net]
+        if {[string match m1:* $to]} {
+            vwire m1 $x [string range $to 3 end] [expr {$ybot + 0.1}] 0.23
+        } else {
+            vwire m1 $x [expr {$to - 0.13}] [expr {$ybot + 0.1}] 0.23
+            via1_at $x $to
+        }
+        if {[dict exists $extra $net]} { via1_at $x [dict get $extra $net] }
+        if {($i % 2 ? "odd" : "even") eq $body} { mcon_at $x $ring_y }
+    }
+}
+
+# m1 bar over all poly contacts, stretched to reach x_from if given;
+# returns {x0 x1 y}.
+proc gate_bar {name {x_from {}}} {
+    global GEO
+    set y [gate_y $name]
+    set half [expr {$GEO($name,pitch) / 2.0}]
+    set x0 [expr {[strip_x $name 0] + $half - 0.155}]
+    set x1 [expr {[strip_x $name end] - $half + 0.155}]
+    if {$x_from ne ""} { set x0 [expr {min($x0, $x_from)}]; set x1 [expr {max($x1, $x_from)}] }
+    hwire m1 $x0 $x1 $y 0.23
+    return [list $x0 $x1 $y]
+}
+
+# Gate bar plus an m1 riser from the bar up to y, ending in a via1.
+proc gate_riser {name y} {
+    global WIRE
+    gate_bar $name
+    set x [gate_x $name]
+    vwire m1 $x [gate_y $name] [expr {$y + 0.13}] [dict get $WIRE riser]
+    via1_at $x $y
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# Tracks: each m2 segment spans the points put on it
+# ----------------------------------------------------------------------------
+
+proc on_track {track net x} { global TRK; lappend TRK($track,$net) $x }
+
+proc draw_tracks {} {
+    global TRK TRACK_Y WIRE
+    foreach key [lsort [array names TRK]] {
+        lassign [split $key ,] track net
+        set xs [lsort -real $TRK($key)]
+        set w [expr {[info exists TRACK_Y($track,w)] ? $TRACK_Y($track,w) : [dict get $WIRE track]}]
+        hwire m2 [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $TRACK_Y($track) $w
+        set SPAN($track,$net) [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+    }
+    # Segments of different nets on one track must not touch.
+    foreach a [array names SPAN] {
+        foreach b [array names SPAN] {
+            lassign [split $a ,] ta na; lassign [split $b ,] tb nb
+            if {$ta ne $tb || $na eq $nb} continue
+            lassign $SPAN($a) a0 a1; lassign $SPAN($b) b0 b1
+            if {$a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {
+                error "track $ta: $na and $nb overlap"
+            }
+        }
+    }
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+
+proc build_devices {} {
+    global SIZES TOP
+    foreach name [lsort [dict keys $SIZES]] {
+        if {$name ne "CP"} { generate $name }
+    }
+    # CP is CN's cell reflected: the same geometry before the reflection.
+    foreach key {capm m3 top bot} {
+        set ::GEO(CP,$key) $::GEO(CN,$key)
+    }
+    cellname create $TOP
+    load $TOP
+}
+
+# ----------------------------------------------------------------------------
+# Row A (control devices), row B (output stage) and the MIM pair
+# ----------------------------------------------------------------------------
+
+proc place_devices {} {
+    global PLAN WIRE GEO POS mim_gap XY
+    set g [dict get $WIRE tap_gap]
+    set half [dict get $PLAN axis_gap]   ;# tap edge to the axis
+    # Row A, left of the axis: substrate nFETs, then the XN n-well pair.
+    set x [pack {MIN MDN} [expr {-$half}] -1 0 $g]
+    set XY(xn_well_right) [expr {$x - [dict get $WIRE well_gap] + 0.18}]
+    pack {MTN MRN} [expr {$x - [dict get $WIRE well_gap]}] -1 0 $g
+    # Row A, right of the axis: VDD pFETs, then the deep n-well pair.
+    set x [pack {MIP MUP} [expr {$half + 0.18}] 1 0 $g]
+    set XY(dnw_left) [expr {$x + 0.5}]
+    set x [pack {MTP MRP} [expr {$XY(dnw_left) + 1.03 + 0.4}] 1 0 $g]
+    set XY(dnw_right) [expr {$x + 0.4 + 1.03}]
+    # Row B: output devices either side of the OUT track.
+    set yg [dict get $PLAN rowB_gate_y]
+    place MN [dict get $PLAN MN_x] [expr {$yg - $GEO(MN,gate_y)}]
+    place MP [dict get $PLAN MP_x] [expr {$yg - $GEO(MP,gate_y)}]
+    # MIM pair: CP is CN reflected about x = 0.
+    lassign $GEO(CN,capm) cx0 cy0 cx1 cy1
+    set ycap [expr {[dict get $PLAN capm_bottom] - $cy0}]
+    set xcn [expr {-($mim_gap / 2.0) - $cx1}]
+    place CN $xcn $ycap
+    place CP [expr {-$xcn}] $ycap 1
+}
+
+# ----------------------------------------------------------------------------
+# Wells: XN n-well, VDD n-well with the deep n-well (p-well = XP)
+# ----------------------------------------------------------------------------
+
+proc draw_wells {} {
+    global XY GEO POS
+    # XN n-well over MRN and MTN (their own wells are inside it).
+    set r0 [ring_abs MRN]; set r1 [ring_abs MTN]
+    set m [expr {0.085 + 0.18}]
+    rect nwell [expr {[lindex $r0 0] - $m}] [expr {min([lindex $r0 1],[lindex $r1 1]) - $m}] \
+               [expr {[lindex $r1 2] + $m}] [expr {max([lindex $r0 3],[lindex $r1 3]) + $m}]
+    # Deep n-well around MTP and MRP; the hole in the n-well is the p-well.
+    set top [expr {max([lindex [ring_abs MTP] 3], [lindex [ring_abs MRP] 3]) + 0.085 + 0.4}]
+    set XY(dnw) [list $XY(dnw_left) [expr {-0.485 - 1.03}] $XY(dnw_right) [expr {$top + 1.03}]]
+    lassign $XY(dnw) d0 d1 d2 d3
+    # One VDD n-well: MIP, MUP, MP and the deep n-well's ring.
+    set left [expr {[tap_edge MIP left] - 0.18}]
+    set bottom [expr {[lindex [ring_abs MP] 1] - 0.085 - 0.18}]
+    rect nwell $left $bottom [expr {$d2 + 0.4}] [expr {$d3 + 0.4}]
+    box values [um [expr {$d0+1.03}]] [um [expr {$d1+1.03}]] [um [expr {$d2-1.03}]] [um [expr {$d3-1.03}]]
+    erase nwell
+    rect dnwell $d0 $d1 $d2 $d3
+    # n-tap ring of the deep n-well, in its n-well ring (li only: risers cross it).
+    set i 0.315
+    tap_ring nsd nsc [expr {$d0+$i}] [expr {$d1+$i}] [expr {$d2-$i}] [expr {$d3-$i}] 0.41 0
+}
+
+# ----------------------------------------------------------------------------
+# Row A and row B wiring
+# ----------------------------------------------------------------------------
+
+proc wire_rows {} {
+    global TRACK_Y PLAN XY WIRE
+    # Track centre lines.
+    set t [dict get $WIRE track]; set tg [dict get $WIRE track_gap]
+    set TRACK_Y(T1) [expr {-0.5 - $t/2.0}]
+    set TRACK_Y(T2) [expr {$TRACK_Y(T1) - $t - $tg}]
+    set rail [dict get $WIRE rail]
+    set TRACK_Y(VDD) [expr {$TRACK_Y(T2) - $t/2.0 - 0.4 - $rail/2.0}]
+    set TRACK_Y(VSS) [expr {$TRACK_Y(VDD) - $rail - 0.4}]
+    set TRACK_Y(VDD,w) $rail; set TRACK_Y(VSS,w) $rail
+    set TRACK_Y(c1a) [dict get $PLAN c1a_y]
+    set TRACK_Y(c1b) [dict get $PLAN c1b_y]
+    set o [dict get $WIRE out]
+    set rb [expr {min([lindex [ring_abs MN] 1], [lindex [ring_abs MP] 1])}]
+    set TRACK_Y(T1B) [expr {$rb - 0.5 - $o/2.0}]
+    set TRACK_Y(T2B) [expr {$TRACK_Y(T1B) - $o - 0.4}]
+    set TRACK_Y(T1B,w) $o; set TRACK_Y(T2B,w) $o
+    set XY(ring_bottom) [expr {$TRACK_Y(T2B) - $o/2.0 - 0.8}]
+
+    # Row A: where each strip net lands.
+    set T1 $TRACK_Y(T1); set T2 $TRACK_Y(T2)
+    set VDD $TRACK_Y(VDD); set VSS $TRACK_Y(VSS)
+    foreach {name dest extra} [list \
+        MRN [list VDD $VDD XN $T1] {} \
+        MTN [list GN $T2 XN $T1] {} \
+        MDN [list GN $T2 VSS $VSS] {} \
+        MIN [list INB $T2 VSS $VSS] {} \
+        MIP [list INB $T2 VDD $VDD] {} \
+        MUP [list GP $T2 VDD $VDD] [list VDD $T1] \
+        MTP [list GP $T2 XP $T1] {} \
+        MRP [list VSS $VSS XP $T1] {} \
+    ] {
+        wire_strips $name $dest $extra
+        for {set i 0} {$i < [nstrips $name]} {incr i} {
+            set net [strip_net $name $i]
+            set y [dict get $dest $net]
+            foreach track {T1 T2 VDD VSS} {
+                if {$TRACK_Y($track) == $y} { on_track $track $net [strip_x $name $i] }
+            }
+            if {[dict exists $extra $net]} { on_track T1 $net [strip_x $name $i] }
+        }
+    }
+    # Row B: OUT on T1B, MP's VDD on T2B, MN's VSS straight down to the ring.
+    wire_strips MN [list OUT $TRACK_Y(T1B) VSS "m1:$XY(ring_bottom)"]
+    wire_strips MP [list OUT $TRACK_Y(T1B) VDD $TRACK_Y(T2B)]
+    for {set i 1} {$i < [nstrips MN]} {incr i 2} { on_track T1B OUT [strip_x MN $i] }
+    for {set i 0} {$i < [nstrips MP]} {incr i} {
+        on_track [expr {$i % 2 ? "T1B" : "T2B"}] [strip_net MP $i] [strip_x MP $i]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Nets between rows: GN, GP, INB, IN, VDD, VSS
+# ----------------------------------------------------------------------------
+
+proc route_GN {} {
+    global TRACK_Y XY WIRE
+    # V_GN: m3 from c1b (MRN's gate) via T2 (MTN, MDN drains) to MN's gate.
+    set x [expr {($XY(xn_well_right) + [tap_edge MDN left]) / 2.0}]
+    set yb [lindex [gate_bar MN $x] 2]
+    vwire m3 $x $yb $TRACK_Y(c1b) [dict get $WIRE m3]
+    stack13 $x $yb
+    via2_at $x $TRACK_Y(T2); on_track T2 GN $x
+    via2_at $x $TRACK_Y(c1b); on_track c1b GN $x
+    on_track c1b GN [gate_riser MRN $TRACK_Y(c1b)]
+}
+
+proc route_GP {} {
+    global TRACK_Y XY WIRE
+    # V_GP: m3 from T2 (MTP, MUP drains) down to MP's gate bar.
+    set x [expr {$XY(dnw_left) - 0.2}]
+    set yb [lindex [gate_bar MP $x] 2]
+    vwire m3 $x $yb $TRACK_Y(T2) [dict get $WIRE m3]
+    stack13 $x $yb
+    via2_at $x $TRACK_Y(T2); on_track T2 GP $x
+}
+
+proc route_INB {} {
+    global TRACK_Y WIRE
+    # Gates of MTN, MDN, MUP, MTP on c1a; V_INB down to T2 (MIN, MIP drains).
+    foreach name {MTN MDN MUP MTP} { on_track c1a INB [gate_riser $name $TRACK_Y(c1a)] }
+    set x -0.6   ;# between MIN and MIP, left of the IN via stack
+    vwire m3 $x $TRACK_Y(T2) $TRACK_Y(c1a) [dict get $WIRE m3]
+    via2_at $x $TRACK_Y(c1a); on_track c1a INB $x
+    via2_at $x $TRACK_Y(T2);  on_track T2 INB $x
+}
+
+proc route_IN {} {
+    global TRACK_Y GEO POS WIRE
+    # IN spine: m4 between the bottom-plate contacts of CN and CP, down to c1b.
+    set xa [expr {[lindex $POS(CN) 0] + [lindex $GEO(CN,bot) 0]}]
+    set xb [expr {[lindex $POS(CN) 0] + [lindex $GEO(CN,bot) 2]}]
+    set ytop [expr {[lindex $POS(CN) 1] + [lindex $GEO(CN,bot) 3]}]
+    set xs [expr {max(abs($xa), abs($xb))}]
+    set y $TRACK_Y(c1b)
+    rect m4 [expr {-$xs}] [expr {$y - 0.165}] $xs $ytop
+    # m4 -> m3 at x = 0.3, m3 -> m2 (c1b) at x = 0.9.
+    via3_at 0.3 $y
+    hwire m3 0.3 0.9 $y 0.32
+    via2_at 0.9 $y; on_track c1b IN 0.9
+    foreach name {MIP MRP} { on_track c1b IN [gate_riser $name $y] }
+    return [list 0 [expr {$y + 1.5}]]
+}
+
+proc route_supplies {} {
+    global TRACK_Y XY WIRE
+    # dnwell ring tie: T1 (VDD from MUP) over the ring's left side.
+    set x [expr {$XY(dnw_left) + 0.315}]
+    mcon_at $x $TRACK_Y(T1)
+    via1_at $x $TRACK_Y(T1); on_track T1 VDD $x
+    # MP's VDD (T2B) up to the VDD rail.
+    set x [expr {[strip_x MP end] + 1.4}]
+    on_track T2B VDD $x; on_track VDD VDD $x
+    vwire m3 $x $TRACK_Y(T2B) $TRACK_Y(VDD) [dict get $WIRE m3_supply]
+    via2_at $x $TRACK_Y(T2B); via2_at $x $TRACK_Y(VDD)
+    # VSS rail ends on the guard ring's sides.
+    foreach x [list [lindex $XY(ring) 0] [lindex $XY(ring) 2]] {
+        on_track VSS VSS $x
+        foreach dy {-0.2 0.2} { via1_at $x [expr {$TRACK_Y(VSS) + $dy}] }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# XN and XP: MIM top plates (m4) down to the boost-node devices
+# ----------------------------------------------------------------------------
+# XN = CN top plate: stub 1 to T1 (MRN drain/body, MTN source/body),
+# stub 2 to MIN's gate.  XP = CP top plate: one stub to T1 (MTP, MRP).
+
+proc plate_stub {cap x} {
+    global GEO POS PLAN WIRE
+    set ytop [expr {[lindex $POS($cap) 1] + [lindex $GEO($cap,top) 1] + 0.5}]
+    set y [dict get $PLAN via3_y]
+    vwire m4 $x [expr {$y - 0.165}] $ytop [dict get $WIRE m4_stub]
+    via3_at $x $y
+    return $y
+}
+
+proc route_XN {} {
+    global TRACK_Y WIRE
+    # Stub 1: between MRN and MTN, down to T1.
+    set x [expr {([tap_edge MRN right] + [tap_edge MTN left]) / 2.0}]
+    set y [plate_stub CN $x]
+    vwire m3 $x $TRACK_Y(T1) $y [dict get $WIRE m3]
+    via2_at $x $TRACK_Y(T1); on_track T1 XN $x
+    # Stub 2: over MIN, down to its gate.
+    set x [gate_x MIN]
+    set y [plate_stub CN $x]
+    set yl [expr {[gate_y MIN] + 0.8}]
+    vwire m3 $x $yl $y [dict get $WIRE m3]
+    gate_bar MIN
+    vwire m1 $x [gate_y MIN] [expr {$yl + 0.13}] [dict get $WIRE riser]
+    stack13 $x $yl
+    puts [format "XN: CN top plate; m4 stubs at x = %.3f and %.3f, via3 at y = %.3f;\
+        m3 down to T1 (m2, y = %.3f) and to MIN's gate (y = %.3f)" \
+        [expr {([tap_edge MRN right] + [tap_edge MTN left]) / 2.0}] $x $y $TRACK_Y(T1) $yl]
+}
+
+proc route_XP {} {
+    global TRACK_Y WIRE
+    set x [expr {([tap_edge MTP right] + [tap_edge MRP left]) / 2.0}]
+    set y [plate_stub CP $x]
+    vwire m3 $x $TRACK_Y(T1) $y [dict get $WIRE m3]
+    via2_at $x $TRACK_Y(T1); on_track T1 XP $x
+}
+
+# ----------------------------------------------------------------------------
+# Guard ring (VSS) around everything, and the ports
+# ----------------------------------------------------------------------------
+
+proc guard_ring_box {} {
+    global XY GEO POS PLAN WIRE
+    set m [dict get $PLAN ring_margin]
+    lassign $GEO(CN,m3) x0 y0 x1 y1
+    set capx [expr {abs([lindex $POS(CN) 0] + $x0)}]
+    set capy [expr {[lindex $POS(CN) 1] + $y1}]
+    set xr [expr {max($capx, $XY(dnw_right) + 0.4) + $m}]
+    set XY(ring) [list [expr {-$xr}] $XY(ring_bottom) $xr [expr {$capy + $m}]]
+}
+
+proc draw_guard_ring {} {
+    global XY WIRE
+    lassign $XY(ring) x0 y0 x1 y1
+    tap_ring psd psc $x0 $y0 $x1 $y1 [dict get $WIRE ring] 1
+}
+
+proc port_label {name index layer x y use class} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+proc draw_ports {in_xy} {
+    global TRACK_Y XY
+    port_label IN  1 m4 {*}$in_xy signal input
+    port_label OUT 2 m2 1.0 $TRACK_Y(T1B) signal output
+    port_label VDD 3 m2 0.0 $TRACK_Y(VDD) power inout
+    port_label VSS 4 m1 [expr {[lindex $XY(ring) 0] - 0.2}] 0.0 ground inout
+}
+
+# ----------------------------------------------------------------------------
+# GDS output, reproducible
+# ----------------------------------------------------------------------------
+# Magic stamps every library and structure header with the time of writing;
+# those dates are set to a fixed one so that the same script gives the same
+# bytes.
+
+proc write_gds {path} {
+    file mkdir [file dirname $path]
+    file delete -force $path
+    gds datestamp 0
+    gds write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        error "Magic wrote no GDS at $path"
+    }
+    fix_gds_dates $path
+}
+
+proc write_lef {path} {
+    file mkdir [file dirname $path]
+    file delete -force $path
+    lef write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        error "Magic wrote no LEF at $path"
+    }
+    set f [open $path r]; set text [read $f]; close $f
+    set f [open $path w]
+    puts -nonewline $f "# zd_driver.lef -- written by layout/zd_driver.tcl with Magic's lef write\n$text"
+    close $f
+}
+
+proc fix_gds_dates {path} {
+    set f [open $path rb]; set data [read $f]; close $f
+    set stamp [binary format S12 {100 1 1 0 0 0 100 1 1 0 0 0}]
+    set out ""
+    set n [string length $data]
+    set i 0
+    while {$i + 4 <= $n} {
+        binary scan $data @${i}Sucucu len type kind
+        if {$len < 4} break
+        # BGNLIB (0x01) and BGNSTR (0x05), both with 12 date words.
+        if {($type == 1 || $type == 5) && $kind == 2 && $len == 28} {
+            append out [string range $data $i [expr {$i + 3}]] $stamp
+        } else {
+            append out [string range $data $i [expr {$i + $len - 1}]]
+        }
+        incr i $len
+    }
+    append out [string range $data $i end]
+    set f [open $path wb]; puts -nonewline $f $out; close $f
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+proc main {} {
+    global TOP GDS_OUT LEF_OUT
+    build_devices
+    place_devices
+    draw_wells
+    wire_rows
+    route_XN
+    route_XP
+    route_GN
+    route_GP
+    route_INB
+    set in_xy [route_IN]
+    guard_ring_box
+    route_supplies
+    draw_tracks
+    draw_guard_ring
+    draw_ports $in_xy
+    select top cell
+    puts "zd_driver: bounding box [i2um [select bbox]] um"
+    select clear
+    write_gds $GDS_OUT
+    write_lef $LEF_OUT
+}

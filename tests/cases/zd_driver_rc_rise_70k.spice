@@ -1,0 +1,15 @@
+* ============================================================================
+* zd_driver_rc_rise_70k.spice -- ideal inverter, 74 kohm down and 70 kohm up
+* ============================================================================
+
+* The resistance follows IN, so OUT falls through 74 kohm and rises through
+* 70 kohm.
+.subckt zd_driver IN OUT VDD VSS
+ex     x    VSS  VDD IN 1
+bout   x    OUT  i=(v(x)-v(OUT))/(70k+4k*v(IN,VSS)/v(VDD,VSS))
+rgn    gn   VSS  1meg
+rgp    gp   VDD  1meg
+rxn    xn   VDD  1meg
+rxp    xp   VSS  1meg
+rinb   inb  VSS  1meg
+.ends zd_driver

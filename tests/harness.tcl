@@ -1,0 +1,150 @@
+# ============================================================================
+# harness.tcl -- run a bench on a cell netlist with ngspice
+# ============================================================================
+
+namespace eval harness {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable output {}
+
+    # run folders are numbered across every test file that sources this one
+    variable runs
+    if {![info exists runs]} {
+        set runs 0
+    }
+
+    # same settings as the signoff runs
+    variable spiceinit {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+proc harness::path {name} {
+    variable root
+    return [file normalize [file join $root $name]]
+}
+
+proc harness::read {name} {
+    set channel [open $name r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc harness::write {name text} {
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Figures from an ngspice log
+# ----------------------------------------------------------------------------
+# Every "name = value" line is collected, so a garbled value is reported
+# against its name instead of being skipped as a line of another kind.
+
+proc harness::figures {log wanted} {
+    variable number
+
+    set problems {}
+    set values {}
+    set printed {}
+    foreach line [split $log \n] {
+        if {[regexp {\mError\M|\mfailed\M} $line]} {
+            lappend problems [string trim $line]
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
+            dict set printed $name $value
+            if {[regexp $number $value]} {
+                dict set values $name $value
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "ngspice reported: [join $problems {; }]"
+    }
+
+    foreach name $wanted {
+        if {![dict exists $printed $name]} {
+            error "figure $name is missing"
+        }
+        if {![dict exists $values $name]} {
+            error "figure $name is not a number: [dict get $printed $name]"
+        }
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# One bench run
+# ----------------------------------------------------------------------------
+
+proc harness::run {cell args} {
+    variable spiceinit
+    variable runs
+    variable output
+    global env
+
+    set options [dict merge {
+        -bench   benches/tran.spice
+        -corner  tt
+        -temp    27
+        -vdd     0.4
+        -cload   10p
+        -fclk    160k
+        -figures {}
+    } $args]
+    dict with options {}
+    set output {}
+
+    set cell  [path $cell]
+    set bench [path ${-bench}]
+    foreach name [list $cell $bench] {
+        if {![file readable $name]} {
+            error "cannot read $name"
+        }
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+
+    # fresh run folder
+    set folder [path [format build/tests/%02d_%s [incr runs] [file rootname [file tail $cell]]]]
+    file delete -force $folder
+    file mkdir $folder
+
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set body [join [lrange [split [read $bench] \n] 1 end] \n]
+    set deck [join [list \
+        "* [file tail $bench] on [file tail $cell]" \
+        ".lib $models ${-corner}" \
+        ".temp ${-temp}" \
+        ".option seed=1" \
+        ".param vdd=${-vdd} cload=${-cload} fclk=${-fclk}" \
+        ".include $cell" \
+        $body] \n]
+    write [file join $folder .spiceinit] [join [lmap line [split [string trim $spiceinit] \n] {string trim $line}] \n]\n
+    write [file join $folder run.spice] $deck
+
+    # ngspice finds .spiceinit in its working folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.spice >& run.log} message]
+    cd $here
+    set log [read [file join $folder run.log]]
+    set output $log
+    if {$status} {
+        error "ngspice failed in $folder: $message\n[string range $log end-2000 end]"
+    }
+
+    return [figures $log ${-figures}]
+}

@@ -1,0 +1,28 @@
+# zarin-drive
+
+zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The schematic is drawn in xschem, the layout is drawn by a Magic Tcl script with the kit's device generators, and both are built from source and judged by `signoff`.
+
+## 1. Set-up
+
+The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The two commands are:
+
+```
+make signoff    # netlist and layout of the committed driver from source, then signoff run signoff/driver.toml
+make test       # the project's tests
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
+
+## 2. Repository
+
+The folders follow the flow from schematic to sign-off.
+
+| path | contents |
+|---|---|
+| `xschem/` | schematic and symbol of `zd_driver` |
+| `layout/` | Magic Tcl layout generator |
+| `benches/` | ngspice testbenches that signoff runs over the corners |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `tests/` | tcltest suites, test cases and deliberate-fault patches |
+| `doc/` | datasheet and design review |
+| `.ci/run` | CI: installs, tests, builds and signs off |
