@@ -54,7 +54,7 @@ set half_period_ns 500.0
 # ----------------------------------------------------------------------------
 # Each net of the kick stand-ins moves linearly with IN between two levels,
 # so every probe peaks at one of them. The expected worst case of each figure
-# is listed below with the next largest value.
+# is listed below, with that of the opposite half in parentheses.
 #
 #   figure     MN kicked, VDD 0.4 V        MP kicked, VDD 0.6 V
 #   vmax_v     mn_gs   1.3 (mp_gs 0.9)     mp_gs   1.4 (mn_gs 1.0)
