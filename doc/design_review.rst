@@ -47,8 +47,9 @@ list under which it stays open.
      - high
      - The fault is applied to the sized design and must fail the gain row.
        A survivor is listed, never caught by weakening the design.
-     - The ratio bench and the params file are not built yet, see
-       ``driver:spec:boost_gain`` and ``driver:faults``.
+     - The fault ``quarter_cb`` is planted in the schematic and the layout
+       until the params file exists. The ratio bench is not built yet, so it
+       is not caught, see ``driver:faults:quarter_cb``.
    * - 4
      - MUP leaks through MTP into XP while GP is held, and the next rising
        edge of IN kicks XP above VSS (0.53 V at ff 85 C, 0.4 V with MUP at
@@ -56,16 +57,18 @@ list under which it stays open.
      - medium
      - MUP is drawn at 4/0.5 um. Junction areas are in every netlist, and
        the forward bias is printed at 0.4 V and 0.6 V.
-     - The stress bench. The junction bias rows are unmet (see Section 2),
-       so ``driver:spec:junction_bias`` and ``driver:spec:junction_bias_low``
-       stay open.
+     - The stress bench, with ``stress-1.1`` and ``stress-1.2`` for its
+       worst-case picks. The junction bias rows are missed (0.652 V at
+       ff 85 C and 0.6 V, zd_driver datasheet, Section 5.2), so
+       ``stretch:junction_bias`` and ``stretch:junction_bias_low`` stay
+       open.
    * - 5
      - MIN conducts for the whole low phase. At 3 um the supply current with
        the clock stopped low is about 100 nA at tt 27 C, twice the leakage
        row.
      - medium
      - MIN is drawn at 1.5/0.35 um, and LVS holds the layout to that size.
-     - The leakage bench is not built yet, see ``driver:spec:leakage``.
+     - The leakage bench is not built yet, see ``stretch:leakage``.
    * - 6
      - Verilog delays taken from the latest sign-off report cannot be
        rebuilt from a clean checkout.
@@ -100,7 +103,7 @@ list under which it stays open.
      - The locked rows hold at tt -20 C, 27 C and 85 C.
      - The energy row is measured at the three temperatures by the tran
        bench. The gain and leakage rows are open, see
-       ``driver:spec:boost_gain`` and ``driver:spec:leakage``.
+       ``driver:spec:boost_gain`` and ``stretch:leakage``.
    * - 11
      - The sizing search has no condition that the boost lasts for the half
        period, so minimising energy shrinks CB until the boost droops inside
@@ -118,6 +121,30 @@ list under which it stays open.
      - medium
      - The stress bench stops the clock low and then high, for ten periods
        each, and reports the worse case.
-     - The stress bench. After the stop high XN falls to about 0.04 V and
-       MRN's source junction sees 0.56 V at ff 27 C, 0.6 V on the schematic.
-       The junction bias rows stay open.
+     - The stress bench and ``stress-1.2``. After the stop high XN falls to
+       about 0.04 V and MRN's source junction sees 0.56 V at ff 27 C and
+       0.6 V on the extracted netlist. The junction bias rows stay open.
+
+2. Hazards added
+================
+
+The reviews added the hazards below to the list that every change of the
+circuit or the layout is checked against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - hazard
+     - where it bites
+     - how it is kept out or shown
+   * - boost node pulled below its n-well after a stop with IN high
+     - XN, MRN's p+ at VDD forward-biased against the XN well
+     - the stress bench stops the clock high as well as low, and the
+       junction bias rows print the worse case
+   * - boost kick from a discharged boost node at the first edge
+     - XP kicked about VDD above VSS at power-up, at every corner
+     - printed by the junction bias rows, which are open
+   * - boost droop over a long high phase
+     - ff 85 C, 0.4 V, OUT returns to VDD with IN held high
+     - ``hold-1.1``, a listed miss, and the hold rule of the sizing search

@@ -174,3 +174,22 @@ as the test ``hold-1.1`` and listed as a miss.
 
 The rows that have no bench yet (gain, yield, leakage, plain-inverter delay
 and minimum supply) are not measured, and are listed in the pending list.
+
+6. Planted faults
+=================
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project before rebuilding it. Their outcomes in the sign-off run
+of 22 December 2026 are listed below.
+
+============  =========================================  ===============  ============================
+fault         patch                                      must fail        outcome
+============  =========================================  ===============  ============================
+xn_short_vdd  XN stub run on to the VDD rail (layout)    lvs              caught, XN merged into VDD
+mim_gap_cut   MIM pair 0.8 um apart (layout)             drc              caught, capm.2a (0.84 um)
+quarter_cb    CN and CP cut to a quarter (both views)    spec:boost_gain  not caught, no ratio bench
+lvt_swap      nfet_01v8_lvt swapped for nfet_01v8        spec:yield       not caught, no mismatch bench
+============  =========================================  ===============  ============================
+
+The two faults that are not caught yet stay open in the pending list until
+the ratio and mismatch benches exist.
