@@ -571,13 +571,20 @@ proc plate_stub {cap x} {
     return $y
 }
 
-proc route_XN {} {
+# m4 stub from a top plate, between two devices, down to track T1
+proc plate_to_track {cap left right net} {
     global TRACK_Y WIRE
-    # Stub 1: between MRN and MTN, down to T1.
-    set x [expr {([tap_edge MRN right] + [tap_edge MTN left]) / 2.0}]
-    set y [plate_stub CN $x]
+    set x [expr {([tap_edge $left right] + [tap_edge $right left]) / 2.0}]
+    set y [plate_stub $cap $x]
     vwire m3 $x $TRACK_Y(T1) $y [dict get $WIRE m3]
-    via2_at $x $TRACK_Y(T1); on_track T1 XN $x
+    via2_at $x $TRACK_Y(T1); on_track T1 $net $x
+    return $x
+}
+
+proc route_XN {} {
+    global WIRE
+    set x [plate_to_track CN MRN MTN XN]
+
     # Stub 2: over MIN, down to its gate.
     set x [gate_x MIN]
     set y [plate_stub CN $x]
@@ -586,17 +593,10 @@ proc route_XN {} {
     gate_bar MIN
     vwire m1 $x [gate_y MIN] [expr {$yl + 0.13}] [dict get $WIRE riser]
     stack13 $x $yl
-    puts [format "XN: CN top plate; m4 stubs at x = %.3f and %.3f, via3 at y = %.3f;\
-        m3 down to T1 (m2, y = %.3f) and to MIN's gate (y = %.3f)" \
-        [expr {([tap_edge MRN right] + [tap_edge MTN left]) / 2.0}] $x $y $TRACK_Y(T1) $yl]
 }
 
 proc route_XP {} {
-    global TRACK_Y WIRE
-    set x [expr {([tap_edge MTP right] + [tap_edge MRP left]) / 2.0}]
-    set y [plate_stub CP $x]
-    vwire m3 $x $TRACK_Y(T1) $y [dict get $WIRE m3]
-    via2_at $x $TRACK_Y(T1); on_track T1 XP $x
+    plate_to_track CP MTP MRP XP
 }
 
 # ----------------------------------------------------------------------------
