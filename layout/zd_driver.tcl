@@ -583,7 +583,7 @@ proc plate_to_track {cap left right net} {
 
 proc route_XN {} {
     global WIRE
-    set x [plate_to_track CN MRN MTN XN]
+    plate_to_track CN MRN MTN XN
 
     # Stub 2: over MIN, down to its gate.
     set x [gate_x MIN]
