@@ -28,36 +28,13 @@ let high = 0.9*supply
 * ----------------------------------------------------------------------------
 * Delays of every cycle
 * ----------------------------------------------------------------------------
-* A crossing is timed only where the window holds it, so a stuck output gives
-* the half period instead of a failed measure.
 let dfall = vector(6)
 let drise = vector(6)
 let k = 0
 while k < 6
-  let trin  = t0 + k*per
-  let tfin  = trin + per/2
-  let begin = trin - 10n
-  let stop  = tfin - 1n
-  meas tran o_before max v(out) from=$&begin to=$&trin
-  meas tran o_after  min v(out) from=$&trin to=$&stop
-  let dfall[k] = per/2
-  if o_before > half
-    if o_after < half
-      meas tran d_edge trig v(in) val=$&half td=$&begin rise=1 targ v(out) val=$&half td=$&begin fall=1
-      let dfall[k] = d_edge
-    end
-  end
-  let begin = tfin - 10n
-  let stop  = trin + per - 1n
-  meas tran o_before min v(out) from=$&begin to=$&tfin
-  meas tran o_after  max v(out) from=$&tfin to=$&stop
-  let drise[k] = per/2
-  if o_before < half
-    if o_after > half
-      meas tran d_edge trig v(in) val=$&half td=$&begin fall=1 targ v(out) val=$&half td=$&begin rise=1
-      let drise[k] = d_edge
-    end
-  end
+.include cycle.inc
+  let dfall[k] = d_fall
+  let drise[k] = d_rise
   let k = k + 1
 end
 
@@ -102,17 +79,8 @@ if srise > sfall
   let slew_ns = srise*1e9
 end
 
-* swing from fixed samples just before each edge of IN
-let before_fall = t6f - 1n
-let before_rise = t7 - 1n
-meas tran out_low  find v(out) at=$&before_fall
-meas tran out_high find v(out) at=$&before_rise
-let swing_low  = 1 - out_low/supply
-let swing_high = out_high/supply
-let swing_pct = 100*swing_low
-if swing_high < swing_low
-  let swing_pct = 100*swing_high
-end
+* swing of the sixth cycle, the last one that the loop read
+let swing_pct = 100*swing
 
 * boosted gate levels in their driving phases
 meas tran g_high max v(xdut.gn) from=$&t6 to=$&t6f
@@ -131,7 +99,10 @@ let cin_pf = -q_edge/supply*1e12
 * ----------------------------------------------------------------------------
 * Settling from the zero state
 * ----------------------------------------------------------------------------
-let settle_cycles = 6
+* settle_cycles counts the cycles before the first one from which every
+* delay lies within 2 % of the sixth cycle's. A count of 5 means that even
+* the fifth cycle was off, so the sixth may not have settled either.
+let settle_cycles = 5
 let k = 4
 let settled = 1
 while k >= 0
@@ -144,7 +115,7 @@ while k >= 0
     let settled = 0
   end
   if settled > 0
-    let settle_cycles = k + 1
+    let settle_cycles = k
   end
   let k = k - 1
 end

@@ -6,11 +6,13 @@ namespace eval harness {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable output {}
 
-    # run folders are numbered across every test file that sources this one
+    # Run folders are numbered across every test file that sources this one,
+    # under a folder of this process, so suites run side by side never share one.
     variable runs
     if {![info exists runs]} {
         set runs 0
     }
+    variable runs_folder build/tests/run[pid]
 
     # same settings as the signoff runs
     variable spiceinit {
@@ -85,13 +87,38 @@ proc harness::figures {log wanted} {
 }
 
 # ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+# A bench may .include a fragment beside it, as signoff reads it in. The run
+# folder is elsewhere, so a relative name is made absolute here.
+
+proc harness::resolve_includes {text folder} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+['"]?([^'"\s]+)['"]?\s*$} $line -> name]
+                && [file pathtype $name] eq "relative"} {
+            set name [file join $folder $name]
+            if {![file readable $name]} {
+                error "cannot read $name, included by the bench"
+            }
+            set line ".include $name"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
 # One bench run
 # ----------------------------------------------------------------------------
+# -params holds further deck parameters as a dict, such as the limits of the
+# yield row.
 
 proc harness::run {cell args} {
     variable spiceinit
     variable runs
     variable output
+    variable runs_folder
     global env
 
     set options [dict merge {
@@ -101,6 +128,7 @@ proc harness::run {cell args} {
         -vdd     0.4
         -cload   10p
         -fclk    160k
+        -params  {}
         -figures {}
     } $args]
     dict with options {}
@@ -118,18 +146,23 @@ proc harness::run {cell args} {
     }
 
     # fresh run folder
-    set folder [path [format build/tests/%02d_%s [incr runs] [file rootname [file tail $cell]]]]
+    set folder [path [format %s/%02d_%s $runs_folder [incr runs] [file rootname [file tail $cell]]]]
     file delete -force $folder
     file mkdir $folder
 
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set body [join [lrange [split [read $bench] \n] 1 end] \n]
+    set body [resolve_includes $body [file dirname $bench]]
+    set extra {}
+    dict for {name value} ${-params} {
+        lappend extra "$name=$value"
+    }
     set deck [join [list \
         "* [file tail $bench] on [file tail $cell]" \
         ".lib $models ${-corner}" \
         ".temp ${-temp}" \
         ".option seed=1" \
-        ".param vdd=${-vdd} cload=${-cload} fclk=${-fclk}" \
+        ".param vdd=${-vdd} cload=${-cload} fclk=${-fclk} [join $extra]" \
         ".include $cell" \
         $body] \n]
     write [file join $folder .spiceinit] [join [lmap line [split [string trim $spiceinit] \n] {string trim $line}] \n]\n
