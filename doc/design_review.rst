@@ -6,7 +6,8 @@ zd_driver, findings of the design review
 ===========
 
 The plan of the driver was reviewed before any design work, and the cases
-below came out of that review and of a second reading of the plan. Each row
+below came out of that review, of a second reading of the plan, and of the
+review of the first drawn cell with a mutant draw of its benches. Each row
 names the case that fails, its severity, the fix and the test or run that
 covers it. A finding whose part is not built yet names the row of the pending
 list under which it stays open.
@@ -26,10 +27,10 @@ list under which it stays open.
        117 ns), so a third-cycle figure is optimistic.
      - medium
      - Every measure of the tran bench is windowed on its own edge and the
-       sixth cycle is measured. ``settle_cycles`` prints the first cycle
-       whose delays lie within 2 % of the sixth.
+       sixth cycle is measured. ``settle_cycles`` counts the cycles before
+       the first one whose delays lie within 2 % of the sixth.
      - ``bench-2.1`` (a stand-in whose first edges are slow reports the
-       sixth-cycle edge and a settle cycle above 1)
+       sixth-cycle edge and settles after 3 cycles)
    * - 2
      - A stuck output (lvt devices swapped, a quarter of CB) forms no
        crossing, the measure fails and the run is voided instead of failing
@@ -38,8 +39,8 @@ list under which it stays open.
      - A crossing is timed only when the window holds it, otherwise the
        delay is the half period. Swing is sampled at fixed times.
      - ``bench-1.1`` and ``bench-1.2`` (the driver without MN prints a delay
-       of 3125 ns and a swing of -0.16 %). The mismatch bench is not built,
-       see ``driver:spec:yield``.
+       of 3125 ns and a swing of -0.16 %). ``mc-4.1`` (the same cell gives
+       a sample that fails with a delay of 3125 ns).
    * - 3
      - The quarter-CB fault was expected to survive, but energy-optimal
        sizing puts CB near the delay bound, and a quarter of it leaves a gain
@@ -48,8 +49,9 @@ list under which it stays open.
      - The fault is applied to the sized design and must fail the gain row.
        A survivor is listed, never caught by weakening the design.
      - The fault ``quarter_cb`` is planted in the schematic and the layout
-       until the params file exists. The ratio bench is not built yet, so it
-       is not caught, see ``driver:faults:quarter_cb``.
+       until the params file exists. On the drawn cell, whose CB is set by
+       the yield row, it survives with a gain of 36.2 at tt 85 C, see
+       ``driver:faults:quarter_cb``.
    * - 4
      - MUP leaks through MTP into XP while GP is held, and the next rising
        edge of IN kicks XP above VSS (0.53 V at ff 85 C, 0.4 V with MUP at
@@ -68,7 +70,9 @@ list under which it stays open.
        row.
      - medium
      - MIN is drawn at 1.5/0.35 um, and LVS holds the layout to that size.
-     - The leakage bench is not built yet, see ``stretch:leakage``.
+     - The leak bench gives 44.5 nA at tt 27 C with IN held low after
+       extraction. ``leak-2.1`` compares the bench with an operating point
+       of the schematic.
    * - 6
      - Verilog delays taken from the latest sign-off report cannot be
        rebuilt from a clean checkout.
@@ -81,7 +85,8 @@ list under which it stays open.
        sample.
      - medium
      - The pass figure is formed in the units of the parameters.
-     - The mismatch bench is not built yet, see ``driver:spec:yield``.
+     - ``mc-1.1`` and ``mc-1.2`` (499 ns passes, 501 ns fails) and
+       ``mc-2.1`` and ``mc-2.2`` (a swing of 0.901 passes, 0.899 fails).
    * - 8
      - Tool inputs: a missing table built silently, tables without identity,
        any installed kit accepted, ``M`` and trailing text undefined.
@@ -101,9 +106,9 @@ list under which it stays open.
        the specification names the typical process at every temperature.
      - high
      - The locked rows hold at tt -20 C, 27 C and 85 C.
-     - The energy row is measured at the three temperatures by the tran
-       bench. The gain and leakage rows are open, see
-       ``driver:spec:boost_gain`` and ``stretch:leakage``.
+     - The energy and gain rows are measured and met at the three
+       temperatures. The leakage row is missed at tt 85 C (393 nA), see
+       ``stretch:leakage``.
    * - 11
      - The sizing search has no condition that the boost lasts for the half
        period, so minimising energy shrinks CB until the boost droops inside
@@ -124,6 +129,38 @@ list under which it stays open.
      - The stress bench and ``stress-1.2``. After the stop high XN falls to
        about 0.04 V and MRN's source junction sees 0.56 V at ff 27 C and
        0.6 V on the extracted netlist. The junction bias rows stay open.
+   * - 13
+     - The first drawn cell misses the yield row after extraction. At
+       ss 27 C and 0.3 V the nominal fall is 456 ns, and mismatch samples
+       fall between 213 ns and 1190 ns (about 0.62 of 24 samples pass).
+       MRN, a 1 um pfet at VGS = -VDD, does not finish resetting XN in the
+       low phase, so the kick, the boosted GN and INB all come late, and its
+       threshold mismatch sets most of the spread.
+     - high
+     - The second design cycle widens MRN, enlarges the mirrored MIM pair
+       and sizes MIN from the extracted yield (zarin-drive architecture,
+       Section 3.6). This cell is measured as it stands.
+     - The mc bench in the sign-off run, 40 samples after extraction with
+       wire resistance: 22 of 40 pass (0.55), see ``driver:spec:yield``.
+       ``mc-1.1`` to ``mc-4.1`` test the pass figure.
+   * - 14
+     - The settle loop of the tran bench started at cycle 8 instead of 4
+       passed every test, because ngspice reads an index past the end of a
+       vector as its last element and only warns.
+     - low
+     - The test harness fails a run whose log holds an ngspice warning, and
+       ``settle_cycles`` is tested for its exact value with stand-ins whose
+       falls or rises settle last.
+     - ``bench-6.5`` for the warning, ``bench-2.1`` to ``bench-2.3`` for
+       the count (3, 3 and 4 cycles).
+   * - 15
+     - The level check before the restart from the stop high, taking the
+       maximum of OUT in its window instead of the minimum, passed every
+       test, since no stand-in reached its low level late in the stop.
+     - low
+     - A stand-in whose OUT reaches VSS 5 ns before IN falls.
+     - ``stress-3.4`` (the restart rise is timed at 18.5 ns instead of the
+       half period).
 
 2. Hazards added
 ================

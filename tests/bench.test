@@ -96,19 +96,55 @@ test bench-1.2 {without MN the delay is the half period and the swing fails} -bo
 # ----------------------------------------------------------------------------
 # Slow first cycles
 # ----------------------------------------------------------------------------
-# The stand-in resistance is 10 kohm (1 + 9 exp(-t / 3 us)), taken at the
-# midpoint of IN on each edge of the sixth cycle.
+# The stand-in resistance is 10 kohm (1 + 9 exp(-t / tau)), and each delay
+# follows it at the midpoint of IN on its edge. settle_cycles counts the
+# cycles before the first one from which both delays stay within 2 % of the
+# sixth cycle's.
+
+proc resistance_at {time_ns tau_ns} {
+    expr {10e3 * (1 + 9 * exp(-$time_ns / $tau_ns))}
+}
+
+proc expected_settle {tau_fall_ns tau_rise_ns} {
+    global t0_ns period_ns edge_ns
+    for {set k 0} {$k < 6} {incr k} {
+        set start_ns [expr {$t0_ns + $k * $period_ns + $edge_ns / 2}]
+        lappend falls [resistance_at $start_ns $tau_fall_ns]
+        lappend rises [resistance_at [expr {$start_ns + $period_ns / 2}] $tau_rise_ns]
+    }
+    set settle 5
+    for {set k 4} {$k >= 0} {incr k -1} {
+        foreach edges [list $falls $rises] {
+            set last [lindex $edges 5]
+            if {abs([lindex $edges $k] - $last) > 0.02 * $last} {
+                return $settle
+            }
+        }
+        set settle $k
+    }
+    return $settle
+}
 
 test bench-2.1 {a slow start is not reported, the sixth cycle is} -body {
     set figures [harness::run tests/cases/zd_driver_slow_start.spice -figures $rc_figures]
     set expected 0.0
     foreach start_ns [list [expr {$t0_ns + 5.0 * $period_ns}] [expr {$t0_ns + 5.5 * $period_ns}]] {
-        set time [expr {($start_ns + $edge_ns / 2) * 1e-9}]
-        set resistance [expr {10e3 * (1 + 9 * exp(-$time / 3e-6))}]
+        set resistance [resistance_at [expr {$start_ns + $edge_ns / 2}] 3000.0]
         set expected [expr {max($expected, $resistance * $cload * log(2) * 1e9)}]
     }
-    list [near $figures delay_ns $expected 0.02] [above $figures settle_cycles 1]
-} -result {ok ok}
+    list [near $figures delay_ns $expected 0.02] \
+        [expr {[dict get $figures settle_cycles] == [expected_settle 3000.0 3000.0]}]
+} -result {ok 1}
+
+test bench-2.2 {settle_cycles follows the falls when they settle last} -body {
+    set figures [harness::run tests/cases/zd_driver_slow_start_fall.spice -figures $rc_figures]
+    list [dict get $figures settle_cycles] [expected_settle 3000.0 1500.0]
+} -result {3 3}
+
+test bench-2.3 {settle_cycles follows the rises when they settle last} -body {
+    set figures [harness::run tests/cases/zd_driver_slow_start_rise.spice -figures $rc_figures]
+    list [dict get $figures settle_cycles] [expected_settle 1500.0 4000.0]
+} -result {4 4}
 
 # ----------------------------------------------------------------------------
 # Worst of two edges, least of two levels
@@ -189,5 +225,9 @@ test bench-6.3 {a figure that is not printed is an error} -body {
 test bench-6.4 {a failed measure is an error} -body {
     harness::figures " meas tran d_edge trig v(in) val=0.2 rise=1 failed!\ndelay_ns = 9.86\n" delay_ns
 } -returnCodes error -match glob -result {ngspice reported:*failed!}
+
+test bench-6.5 {an ngspice warning is an error} -body {
+    harness::figures "Warning: upper limit 8 should be 5\ndelay_ns = 9.86\n" delay_ns
+} -returnCodes error -result {ngspice reported: Warning: upper limit 8 should be 5}
 
 cleanupTests

@@ -52,7 +52,9 @@ proc harness::write {name text} {
 # Figures from an ngspice log
 # ----------------------------------------------------------------------------
 # Every "name = value" line is collected, so a garbled value is reported
-# against its name instead of being skipped as a line of another kind.
+# against its name instead of being skipped as a line of another kind. A
+# warning is an error too, because ngspice only warns where a control script
+# indexes past the end of a vector and then reads its last element.
 
 proc harness::figures {log wanted} {
     variable number
@@ -61,7 +63,7 @@ proc harness::figures {log wanted} {
     set values {}
     set printed {}
     foreach line [split $log \n] {
-        if {[regexp {\mError\M|\mfailed\M} $line]} {
+        if {[regexp {\mError\M|\mfailed\M|^\s*Warning\M} $line]} {
             lappend problems [string trim $line]
         }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
@@ -84,6 +86,23 @@ proc harness::figures {log wanted} {
         }
     }
     return $values
+}
+
+# ----------------------------------------------------------------------------
+# Stand-in values
+# ----------------------------------------------------------------------------
+# Series resistance that gives an RC stand-in of 10 pF a delay in seconds at
+# 160 kHz. OUT settles only to VDD / (1 + exp(-T / tau)) within the half
+# period T, so VDD/2 is crossed at tau ln(2 / (1 + exp(-T / tau))), which is
+# solved for tau by iteration.
+
+proc harness::rc_resistance {delay} {
+    set half_period [expr {0.5 / 160e3}]
+    set tau [expr {$delay / log(2)}]
+    for {set step 0} {$step < 20} {incr step} {
+        set tau [expr {$delay / log(2 / (1 + exp(-$half_period / $tau)))}]
+    }
+    expr {$tau / 10e-12}
 }
 
 # ----------------------------------------------------------------------------

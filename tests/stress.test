@@ -129,6 +129,16 @@ test stress-3.3 {an output that never moves gives the half period} -body {
         [check::near $figures restart_high_ns $half_period_ns 1e-6]
 } -result {ok ok}
 
+# OUT of this stand-in sits at VDD through the stop high and drops to VSS
+# 5 ns before IN falls, inside the 10 ns window before the edge, then rises
+# at 30.021 us, 18.5 ns after IN crosses VDD/2. The low restart has no edge.
+
+test stress-3.4 {a low level reached late in the stop still times the restart} -body {
+    set figures [stress tests/cases/zd_driver_restart_late.spice]
+    list [check::near $figures restart_high_ns 18.5 0.01] \
+        [check::near $figures restart_low_ns $half_period_ns 1e-6]
+} -result {ok ok}
+
 # ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------

@@ -1,0 +1,13 @@
+* ============================================================================
+* zd_driver_slow_start_fall.spice -- ideal inverter, slow first falls
+* ============================================================================
+
+* The series resistance starts at 100 kohm and decays towards 10 kohm, with
+* a time constant of 3 us while IN is high (OUT falling) and 1.5 us while it
+* is low (OUT rising).
+.subckt zd_driver IN OUT VDD VSS
+ex   x   VSS VDD IN 1
+bout x   OUT i=(v(x)-v(OUT))/(10k*(1+9*exp(-time/(1.5u+1.5u*v(IN,VSS)/v(VDD,VSS)))))
+rgn  gn  VSS 1meg
+rgp  gp  VSS 1meg
+.ends zd_driver
