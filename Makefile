@@ -45,3 +45,25 @@ test: netlist
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet tables
+# ----------------------------------------------------------------------------
+# Written from the last sign-off run in build/signoff/driver and the
+# capacitance-only values in doc/runs/c-only.csv. RUN names that run.
+SPEC   := build/signoff/driver/spec
+LIMITS := signoff/driver.limits.toml
+PRINT  := tclsh doc/printed.tcl -run "$(RUN)" -limits $(LIMITS)
+
+.PHONY: tables
+tables:
+	@test -n "$(RUN)" || { echo "make tables RUN='sign-off run of ...'" >&2; exit 1; }
+	cp $(SPEC)/values.csv doc/runs/rc.csv
+	tclsh doc/figures.tcl -run "$(RUN)" -limits $(LIMITS) doc/runs/rc.csv \
+	  -against doc/runs/c-only.csv -against-run "capacitance-only run of the same sources" \
+	  > doc/tables/figures.rst
+	$(PRINT) $(SPEC)/tran   fall_ns rise_ns settle_cycles > doc/tables/tran.rst
+	$(PRINT) $(SPEC)/ratio  fall_ns rise_ns plain_fall_ns plain_rise_ns gain > doc/tables/ratio.rst
+	$(PRINT) $(SPEC)/leak   ileak_low_na ileak_high_na ileak_na > doc/tables/leak.rst
+	$(PRINT) $(SPEC)/vmin   vdd_min_v > doc/tables/vmin.rst
+	$(PRINT) $(SPEC)/stress vmax_v vfwd_v vwell_v restart_low_ns restart_high_ns > doc/tables/stress.rst

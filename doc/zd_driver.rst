@@ -71,8 +71,9 @@ bottom row on either side of the OUT track. A closed p+ guard ring on VSS
 surrounds the cell. The bottom plates (metal 3) of the MIM pair are on IN, so
 their parasitic loads the clock source and not the boost nodes.
 
-The layout figures of the sign-off run of 22 December 2026 (signoff 1.6c,
-``make signoff`` on the committed sources) are listed below.
+The layout figures of the sign-off run of 23 December 2026 (signoff 1.6c,
+``.ci/run`` on a clean clone of commit 59fc8e2, the sources of this cell and
+its benches) are listed below.
 
 ==========================  ======================================
 figure                      value
@@ -81,51 +82,115 @@ bounding box                50.05 um x 51.95 um
 area                        2599.8 um2 (stretch limit 20000 um2)
 DRC, KLayout and Magic      no violation
 LVS, Magic and netgen       12 devices and 4 ports match
-extracted wiring            214.7 fF, of which 57 fF on XN, 62 fF on XP
+extracted wiring            214.7 fF and 760 wire resistors
 ==========================  ======================================
 
 5. Figures
 ==========
 
-5.1 Clocked transient
+Every figure in this section is from the sign-off run named in Section 4,
+which simulates the netlist extracted with wire resistance
+(``parasitics = "rc"``). Slow corners use the low MIM corner and fast corners
+the high one. The tables are written by ``make tables`` with
+``doc/figures.tcl`` and ``doc/printed.tcl`` from that run, and must not be
+edited by hand.
+
+5.1 Specification
+-----------------
+
+.. include:: tables/figures.rst
+
+The delay, boost gain, energy, swing and stress rows are met at every corner.
+The yield row is missed, with 0.55 against 0.95 (Section 5.4). Of the stretch
+rows, the area row is met, the leakage row is missed at tt 85 C, and both
+junction bias rows are missed at every corner. The remaining stretch rows
+have no limit and are printed only.
+
+5.2 Clocked transient
 ---------------------
 
 The tran bench clocks IN at 160 kHz from a zero state, loads OUT with 10 pF
-and measures the sixth cycle. The figures below are from the extracted
-netlist in the same sign-off run, at VDD = 0.4 V. Slow corners use the low
-MIM corner and fast corners the high one. ``settle`` is the first cycle whose
-two delays lie within 2 % of the sixth.
+and measures the sixth cycle. The delay of each edge and the settling count
+are listed below.
 
-=======  =========  =========  =========  =======  ======  ======  =======  ======  ======
-corner   fall (ns)  rise (ns)  slew (ns)  swing %  GN (V)  GP (V)  E (pJ)   Cin pF  settle
-=======  =========  =========  =========  =======  ======  ======  =======  ======  ======
-tt -20   9.89       20.35      15.14      100.0    0.752   -0.347  2.372    0.433   2
-tt 27    9.43       10.85      14.17      100.0    0.745   -0.341  2.042    0.598   2
-tt 85    8.67       7.87       13.07      99.96    0.739   -0.329  2.581    0.940   2
-ss -20   15.20      91.23      28.13      100.0    0.730   -0.344  2.404    0.359   6
-ss 27    11.85      24.54      19.77      100.0    0.744   -0.339  2.065    0.486   2
-ss 85    11.05      12.18      16.73      100.0    0.739   -0.332  2.004    0.681   1
-ff -20   8.11       8.97       12.49      100.0    0.748   -0.349  2.231    0.540   2
-ff 27    7.47       6.94       10.68      99.98    0.745   -0.340  2.372    0.832   2
-ff 85    7.08       5.59       10.94      98.50    0.735   -0.329  6.201    1.833   2
-=======  =========  =========  =========  =======  ======  ======  =======  ======  ======
+.. include:: tables/tran.rst
 
-The rows that read these figures are met. The delay row (at most 100 ns) has
-its worst case in the rise at ss -20 C, 91.2 ns, where the schematic gave
-68.5 ns. The extracted parasitics of the boost nodes (about 60 fF each) and
-of INB account for the difference, so this corner keeps a margin of 9 % only.
-The rise at this corner is set by MIP charging INB. The energy row (at most
-4 pJ, tt only) is met at 2.58 pJ at tt 85 C, and the swing row (at least
-95 %) at 98.5 % at ff 85 C. The energy at ff 85 C (6.2 pJ, no row) and the
-input charge there (1.83 pF) are raised by the leakage of the boost nodes,
-which the clock source refills through the boost capacitors.
+The worst edge of the delay row is the rise at ss -20 C, 91.7 ns against the
+100 ns limit, where the schematic gives 68.5 ns. The extracted parasitics of
+the boost nodes (about 60 fF each) and of INB account for the difference, so
+this corner keeps a margin of 8 % only. The rise at this corner is set by
+MIP charging INB.
 
-At ss -20 C the fall settles slowest. A copy of the tran deck that runs 14
-cycles on the same extracted netlist, made outside CI, gave a settled rise of
-91.11 ns and fall of 14.91 ns, so the sixth-cycle figures lie within 2 % of
-the settled ones and on the slow side.
+``settle_cycles`` counts the cycles before the first one from which both
+delays stay within 2 % of the sixth cycle's. A count of 0 means that the
+first cycle already has its settled delays, and a count of 5 means that even
+the fifth cycle was off, so the sixth may not have settled either. Only
+ss -20 C gives 5. A copy of the tran deck that ran 14 cycles on the
+capacitance-only extraction of 22 December 2026, outside CI, gave a settled
+rise of 91.11 ns and fall of 14.91 ns there, within 2 % of its sixth cycle
+and on the slow side of it.
 
-5.2 Terminal stress and junction bias
+5.3 Boost gain
+--------------
+
+The ratio bench times the driver as the tran bench does, and a plain inverter
+of MN and MP at the driver's sizes (kit devices, both gates on one input) on
+its own 10 pF load. The plain inverter is given single edges, with its input
+high for six periods, because its fall at tt -20 C takes about 12 us. The
+edges of both and the gain are listed below.
+
+.. include:: tables/ratio.rst
+
+The gain row (at least 4) is met with 103 at tt 85 C. The plain fall is the
+slower plain edge at every corner, and it agrees with CL VDD / 2 over the
+drain current of the plain MN from an operating point at VGS = VDD and
+VDS = 3VDD/4 within 2 % at tt 27 C (test ``ratio-2.1``).
+
+5.4 Yield
+---------
+
+The mc bench runs the tran bench's sixth cycle at ss 27 C and 0.3 V, and
+prints ``pass`` as 1 where the worse delay is at most 500 ns and the swing at
+least 90 %, in the units of the row's parameters. Of the 40 mismatch samples,
+22 pass, so the yield is 0.55 against the row's 0.95. The worse delay ranges
+from 214 ns to 2212 ns with a median of 477 ns, the fall is the worse edge
+in every sample, and 2 samples also miss the swing limit. The review of the
+cell found 0.62 on 24 samples of the capacitance-only extraction, and traced
+the spread to MRN, which does not finish resetting XN in the low phase at
+0.3 V (design review, row 13). The row stays open for the second design
+cycle.
+
+5.5 Leakage
+-----------
+
+The leak bench clocks two copies of the cell for five cycles, holds IN low on
+one and high on the other for ten periods, and averages each supply current
+over the last period. The figures are listed below.
+
+.. include:: tables/leak.rst
+
+The leakage row (at most 50 nA) is met at tt -20 C and tt 27 C, where IN low
+is the worse case at 44.5 nA, mostly MIN conducting against MIP. At tt 85 C
+it is missed with 393 nA with IN held high, where GP is parked at VDD and the
+off current of the 40 um MP flows, and 188 nA with IN held low. At tt 27 C
+the bench agrees with a DC operating point of the schematic with IN low
+within 0.1 % (test ``leak-2.1``).
+
+5.6 Minimum supply
+------------------
+
+The vmin bench steps VDD down from 0.6 V in 10 mV steps, at most 36, each a
+six-cycle transient from the zero state in one ngspice process, and prints
+the lowest supply before the first one that misses 500 ns or 90 %. The
+figures are listed below.
+
+.. include:: tables/vmin.rst
+
+A supply of 0.61 V would mean that no step passed, and 0.25 V that every
+step did. At ss -20 C the driver passes the mc bench at its minimum supply
+and fails it 10 mV lower on the schematic (test ``vmin-4.1``).
+
+5.7 Terminal stress and junction bias
 -------------------------------------
 
 The stress bench clocks six cycles, stops the clock low for ten periods,
@@ -133,19 +198,12 @@ clocks three cycles, stops it high for ten periods and clocks two more. It
 computes every device's gate voltages and junction biases from node voltages
 over the whole run after the first edge of IN. The stress row and the
 junction bias row are run at 0.6 V on the fast corners, the low junction bias
-row at 0.4 V on every corner.
+row at 0.4 V on every corner. The figures and the first output edge after
+each restart are listed below.
 
-==========  =========  ==========  ==========  ============================
-corner      VDD (V)    vmax (V)    vfwd (V)    worst junction
-==========  =========  ==========  ==========  ============================
-ff -20      0.6        1.124       0.488       MRP source, first edge
-ff 27       0.6        1.120       0.558       MRN source, restart from high
-ff 85       0.6        1.107       0.652       MRP source, restart from low
-worst       0.4        0.778       0.589       MRP source, ff 85, restart
-                                               from low
-==========  =========  ==========  ==========  ============================
+.. include:: tables/stress.rst
 
-The stress row (at most 1.8 V) is met with 1.12 V at worst. Both junction
+The stress row (at most 1.8 V) is met with 1.13 V at worst. Both junction
 bias rows (stretch, at most 0.2 V) are missed at every corner, and stay open
 in the pending list. Three events forward-bias a junction:
 
@@ -154,7 +212,7 @@ in the pending list. Three events forward-bias a junction:
   0.49 V at 0.6 V at every corner.
 * While the clock is stopped low, MRP and MUP (through MTP) drain XP up to
   about 0.33 V above VSS at ff 85 C and 0.6 V, and the restart edge takes it
-  to 0.65 V. At 0.4 V XP also rises 0.19 V above VDD, forward-biasing the
+  to 0.66 V. At 0.4 V XP also rises 0.19 V above VDD, forward-biasing the
   p-well against its deep n-well. The n+ of MRP, its p-well and the deep
   n-well form a vertical NPN that neither the models nor the extraction
   contain, so silicon will be worse than these figures.
@@ -162,34 +220,54 @@ in the pending list. Three events forward-bias a junction:
   MRN, and the next falling edge takes XN to about 0.04 V, forward-biasing
   MRN's p+ at VDD against its n-well by 0.56 V at ff 27 C and 0.6 V.
 
-5.3 Known weaknesses
+5.8 Wire resistance
+-------------------
+
+The same benches were run on a capacitance-only extraction of the same
+sources (``signoff sim signoff/driver.toml tran stress ratio mc leak vmin
+-D extraction=c``, 23 December 2026). Its values are kept in
+``doc/runs/c-only.csv`` and those of the sign-off run in ``doc/runs/rc.csv``.
+The figures that moved by more than 1 % are in the second table of
+Section 5.1.
+
+Wire resistance lengthens the delay by up to 6.6 % (ff 27 C) and the slew
+by up to 9.6 % (ff -20 C), and lowers the gain by 2 % to 5 % (108 to 103 at
+tt 85 C). The worst delay, the rise at ss -20 C, moves by less than 1 %
+(91.2 ns to 91.7 ns). The energy, swing, stress, leakage and minimum supply
+move by less than 1 %, and the yield stays at 0.55. No row changes its
+status. The area is listed for the sign-off run only, because ``signoff sim``
+does not measure the layout.
+
+5.9 Known weaknesses
 --------------------
 
 With IN held high at ff 85 C and 0.4 V, XN and GN droop within about 1.3
 periods (8 us), INB rises, MTP connects GP to XP and OUT returns to VDD while
 IN is still high. In the stress bench this shows as a restart from the high
-stop with no output edge (``restart_high_ns`` of 3125 ns). The steady 160 kHz
-clock is not affected, because its high phase lasts 3.1 us. The case is kept
-as the test ``hold-1.1`` and listed as a miss.
-
-The rows that have no bench yet (gain, yield, leakage, plain-inverter delay
-and minimum supply) are not measured, and are listed in the pending list.
+stop with no output edge (``restart_high_ns`` of 3125 ns at ff 85 C and
+0.4 V). The steady 160 kHz clock is not affected, because its high phase
+lasts 3.1 us. The case is kept as the test ``hold-1.1`` and listed as a miss.
 
 6. Planted faults
 =================
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
 copy of the project before rebuilding it. Their outcomes in the sign-off run
-of 22 December 2026 are listed below.
+named in Section 4 are listed below.
 
-============  =========================================  ===============  ============================
+============  =========================================  ===============  ======================================
 fault         patch                                      must fail        outcome
-============  =========================================  ===============  ============================
+============  =========================================  ===============  ======================================
 xn_short_vdd  XN stub run on to the VDD rail (layout)    lvs              caught, XN merged into VDD
 mim_gap_cut   MIM pair 0.8 um apart (layout)             drc              caught, capm.2a (0.84 um)
-quarter_cb    CN and CP cut to a quarter (both views)    spec:boost_gain  not caught, no ratio bench
-lvt_swap      nfet_01v8_lvt swapped for nfet_01v8        spec:yield       not caught, no mismatch bench
-============  =========================================  ===============  ============================
+quarter_cb    CN and CP cut to a quarter (both views)    spec:boost_gain  survives, gain 36.2 at tt 85 C
+lvt_swap      nfet_01v8_lvt swapped for nfet_01v8        spec:yield       cannot be caught, the row fails without it
+============  =========================================  ===============  ======================================
 
-The two faults that are not caught yet stay open in the pending list until
-the ratio and mismatch benches exist.
+The quarter_cb fault survives, as the second round of the design review
+expects. The cell's CB is set by the yield row and not at the delay bound,
+so the quartered boost still drives the gates far past the plain inverter's.
+The driver's worse delay then rises to 41.6 ns, 32.1 ns and 25.9 ns at
+tt -20 C, 27 C and 85 C, and the gain falls to 281, 90.7 and 36.2. The
+lvt_swap fault needs a yield row that passes on the clean cell, so it stays
+open until the second design cycle meets that row.

@@ -92,7 +92,7 @@ test mc-4.1 {without MN the sample fails with numbers} -body {
 
 test mc-4.2 {a run without the limits is an error} -body {
     mc tests/cases/zd_driver_rc.spice -params {}
-} -returnCodes error -match glob -result {ngspice *}
+} -returnCodes error -match glob -result {ngspice failed*Undefined parameter \[delay_limit\]*}
 
 test mc-4.3 {a cell netlist without zd_driver is an error} -body {
     mc tests/cases/no_driver.spice

@@ -89,7 +89,7 @@ test vmin-4.1 {the driver passes at its minimum supply and fails 10 mV below} -b
 
 test vmin-5.1 {a run without the limits is an error} -body {
     vmin tests/cases/zd_driver_rc.spice -params {}
-} -returnCodes error -match glob -result {ngspice *}
+} -returnCodes error -match glob -result {ngspice failed*Undefined parameter \[delay_limit\]*}
 
 test vmin-5.2 {a cell netlist without zd_driver is an error} -body {
     vmin tests/cases/no_driver.spice

@@ -4,12 +4,15 @@ zarin-drive sizes, draws and signs off bootstrapped drivers that clock large cap
 
 ## 1. Set-up
 
-The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The two commands are:
+The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The commands are:
 
 ```
 make signoff    # netlist and layout of the committed driver from source, then signoff run signoff/driver.toml
 make test       # the project's tests
+make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
+
+TIMING_LINE
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
@@ -21,8 +24,9 @@ The folders follow the flow from schematic to sign-off.
 |---|---|
 | `xschem/` | schematic and symbol of `zd_driver` |
 | `layout/` | Magic Tcl layout generator |
-| `benches/` | ngspice testbenches that signoff runs over the corners |
+| `benches/` | ngspice testbenches that signoff runs over the corners, and the cycle fragment that they read in |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, design review, and the generators of the datasheet tables |
+| `doc/tables/`, `doc/runs/` | tables written by `make tables` from a sign-off run, and the values that they read |
 | `.ci/run` | CI: installs, tests, builds and signs off |
