@@ -1,6 +1,6 @@
-=======================================
+========================================
 zd_driver, findings of the design review
-=======================================
+========================================
 
 1. Findings
 ===========

@@ -81,9 +81,18 @@ proc printed::figures {log wanted} {
         if {![regexp $number $value]} {
             fail "$log prints $name = $value, which is not a number"
         }
-        lappend row [format %.4g $value]
+        lappend row [shown $value]
     }
     return $row
+}
+
+# Four significant digits without an exponent, and counts as printed.
+proc printed::shown {value} {
+    if {[regexp {^[-+]?[0-9]+$} $value] || $value == 0} {
+        return [expr {int($value)}]
+    }
+    set decimals [expr {max(0, 3 - int(floor(log10(abs($value)))))}]
+    format %.${decimals}f $value
 }
 
 # ----------------------------------------------------------------------------

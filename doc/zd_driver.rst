@@ -170,9 +170,11 @@ over the last period. The figures are listed below.
 .. include:: tables/leak.rst
 
 The leakage row (at most 50 nA) is met at tt -20 C and tt 27 C, where IN low
-is the worse case at 44.5 nA, mostly MIN conducting against MIP. At tt 85 C
-it is missed with 393 nA with IN held high, where GP is parked at VDD and the
-off current of the 40 um MP flows, and 188 nA with IN held low. At tt 27 C
+is the worse case at 44.5 nA, which the architecture puts mostly on MIN
+conducting against MIP. At tt 85 C it is missed with 393 nA with IN held
+high, where GP is parked at VDD and the architecture puts most of the current
+on the off current of the 40 um MP, and with 188 nA with IN held low. The
+bench does not split the current by device. At tt 27 C
 the bench agrees with a DC operating point of the schematic with IN low
 within 0.1 % (test ``leak-2.1``).
 
@@ -203,7 +205,7 @@ each restart are listed below.
 
 .. include:: tables/stress.rst
 
-The stress row (at most 1.8 V) is met with 1.13 V at worst. Both junction
+The stress row (at most 1.8 V) is met with 1.12 V at worst. Both junction
 bias rows (stretch, at most 0.2 V) are missed at every corner, and stay open
 in the pending list. Three events forward-bias a junction:
 
@@ -268,6 +270,8 @@ The quarter_cb fault survives, as the second round of the design review
 expects. The cell's CB is set by the yield row and not at the delay bound,
 so the quartered boost still drives the gates far past the plain inverter's.
 The driver's worse delay then rises to 41.6 ns, 32.1 ns and 25.9 ns at
-tt -20 C, 27 C and 85 C, and the gain falls to 281, 90.7 and 36.2. The
-lvt_swap fault needs a yield row that passes on the clean cell, so it stays
-open until the second design cycle meets that row.
+tt -20 C, 27 C and 85 C, and the gain falls to 281, 90.7 and 36.2. With
+the lvt_swap fault no mismatch sample passes (0 of 40, every output stuck
+with a delay of 3125 ns), but the clean cell's yield of 0.55 already fails
+the row, so signoff cannot count it as caught. It stays open until the
+second design cycle meets the yield row.
