@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require csv
+source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 namespace eval figures {
     variable usage   "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
@@ -359,33 +360,6 @@ proc figures::count {number singular plural} {
 # Tables
 # ----------------------------------------------------------------------------
 
-proc figures::simple_table {header body} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach line $body {
-        set index 0
-        foreach cell $line {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-
-    set text "$rule\n"
-    foreach line [list $header {} {*}$body] {
-        if {$line eq {}} {
-            append text "$rule\n"
-            continue
-        }
-        set cells {}
-        foreach cell $line width $widths {
-            lappend cells [format %-*s $width $cell]
-        }
-        append text [string trimright [join $cells "  "]] \n
-    }
-    append text "$rule\n"
-    return $text
-}
-
 # Corner columns, with "layout" last where a size row has one.
 proc figures::columns {limits} {
     set columns [dict get $limits corners]
@@ -419,7 +393,7 @@ proc figures::figures_table {limits values run} {
 
     set text "Every row of the specification is listed below with its figure at each\
               corner, from the $run.\n\n"
-    append text [simple_table [list row limit unit {*}$labels status] $body]
+    append text [table::simple [list row limit unit {*}$labels status] $body]
     return $text
 }
 
@@ -486,7 +460,7 @@ proc figures::moved_table {limits values others run other_run} {
 
     set text "The figures that moved by more than 1 % from the $other_run to this run\
               are listed below.\n\n"
-    append text [simple_table {row corner unit "other run" "this run" "change (%)"} $body]
+    append text [table::simple {row corner unit "other run" "this run" "change (%)"} $body]
     append text \n $summary
     return $text
 }
