@@ -53,8 +53,8 @@ proc harness::write {name text} {
 # ----------------------------------------------------------------------------
 # Every "name = value" line is collected, so a garbled value is reported
 # against its name instead of being skipped as a line of another kind. A
-# warning is an error too, because ngspice only warns where a control script
-# indexes past the end of a vector and then reads its last element.
+# warning is an error too, because ngspice reads an index past the end of a
+# vector as its last element and only warns.
 
 proc harness::figures {log wanted} {
     variable number
