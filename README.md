@@ -12,7 +12,7 @@ make test       # the project's tests
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 35 min 13 s on 23 December 2026: about 3 min of tests, 21 min for the benches of the sign-off run (40 mismatch samples, three minimum-supply sweeps and twelve stress runs on the netlist extracted with wire resistance take most of it) and 9 min for the planted faults. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 35 min 30 s on 23 December 2026 (commit 9103860): about 3 min of tests, 22 min for the benches of the sign-off run (40 mismatch samples, three minimum-supply sweeps and twelve stress runs on the netlist extracted with wire resistance take most of it) and 9 min for the planted faults. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
