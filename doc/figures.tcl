@@ -4,7 +4,6 @@
 
 package require Tcl 8.6
 package require csv
-source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 namespace eval figures {
     variable usage   "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
@@ -360,6 +359,33 @@ proc figures::count {number singular plural} {
 # Tables
 # ----------------------------------------------------------------------------
 
+proc figures::simple_table {header body} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach line $body {
+        set index 0
+        foreach cell $line {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+
+    set text "$rule\n"
+    foreach line [list $header {} {*}$body] {
+        if {$line eq {}} {
+            append text "$rule\n"
+            continue
+        }
+        set cells {}
+        foreach cell $line width $widths {
+            lappend cells [format %-*s $width $cell]
+        }
+        append text [string trimright [join $cells "  "]] \n
+    }
+    append text "$rule\n"
+    return $text
+}
+
 # Corner columns, with "layout" last where a size row has one.
 proc figures::columns {limits} {
     set columns [dict get $limits corners]
@@ -393,7 +419,7 @@ proc figures::figures_table {limits values run} {
 
     set text "Every row of the specification is listed below with its figure at each\
               corner, from the $run.\n\n"
-    append text [table::simple [list row limit unit {*}$labels status] $body]
+    append text [simple_table [list row limit unit {*}$labels status] $body]
     return $text
 }
 
@@ -460,7 +486,7 @@ proc figures::moved_table {limits values others run other_run} {
 
     set text "The figures that moved by more than 1 % from the $other_run to this run\
               are listed below.\n\n"
-    append text [table::simple {row corner unit "other run" "this run" "change (%)"} $body]
+    append text [simple_table {row corner unit "other run" "this run" "change (%)"} $body]
     append text \n $summary
     return $text
 }
@@ -469,24 +495,31 @@ proc figures::moved_table {limits values others run other_run} {
 # Command line
 # ----------------------------------------------------------------------------
 
-proc figures::main {arguments} {
-    variable usage
+# Options that take a value, and the other words in their order.
+proc figures::options {script arguments names usage} {
     set options {}
-    set files   {}
+    set words   {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
-        if {$word in {-run -limits -against -against-run}} {
+        if {$word in $names} {
             if {![llength $arguments]} {
-                fail figures.tcl "$word needs a value, $usage"
+                fail $script "$word needs a value, $usage"
             }
             set arguments [lassign $arguments value]
             dict set options $word $value
         } elseif {[string match -* $word]} {
-            fail figures.tcl "unknown option $word, $usage"
+            fail $script "unknown option $word, $usage"
         } else {
-            lappend files $word
+            lappend words $word
         }
     }
+    return [list $options $words]
+}
+
+proc figures::main {arguments} {
+    variable usage
+    lassign [options figures.tcl $arguments {-run -limits -against -against-run} $usage] \
+        options files
     if {[llength $files] != 1 || ![dict exists $options -run] || ![dict exists $options -limits]} {
         fail figures.tcl $usage
     }
@@ -510,11 +543,18 @@ proc figures::main {arguments} {
 }
 
 # Nothing reaches standard output unless the whole text was built.
-if {[catch {figures::main $argv} text options]} {
-    if {[dict get $options -errorcode] ne "FIGURES"} {
-        append text \n [dict get $options -errorinfo]
+proc figures::report {command} {
+    if {[catch {uplevel #0 $command} text options]} {
+        if {[dict get $options -errorcode] ne "FIGURES"} {
+            append text \n [dict get $options -errorinfo]
+        }
+        puts stderr $text
+        exit 1
     }
-    puts stderr $text
-    exit 1
+    puts -nonewline $text
 }
-puts -nonewline $text
+
+# doc/printed.tcl reads this file for its procedures only.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    figures::report {figures::main $argv}
+}

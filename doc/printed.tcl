@@ -3,72 +3,37 @@
 # ============================================================================
 
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 namespace eval printed {
-    variable usage  "usage: tclsh doc/printed.tcl -run TEXT -limits LIMITS.toml BENCH_FOLDER FIGURE..."
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
-
-proc printed::fail {message} {
-    return -code error -errorcode PRINTED $message
-}
-
-proc printed::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path cannot be read"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
+    variable usage "usage: tclsh doc/printed.tcl -run TEXT -limits LIMITS.toml BENCH_FOLDER FIGURE..."
 }
 
 # ----------------------------------------------------------------------------
-# Corners in the order of the limits file
+# Run folders
 # ----------------------------------------------------------------------------
-
-proc printed::corners {path} {
-    set names {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line -> table]} {
-            set inside [expr {$table eq "corner"}]
-        } elseif {$inside && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend names $name
-        }
-    }
-    if {![llength $names]} {
-        fail "$path names no corner"
-    }
-    return $names
-}
-
 # A run folder is named after its corner and parameters, for example
 # ff_85_cload_1e-11_fclk_160000.0_vdd_0.6. The corner and any supply other
 # than the corner's own label the line.
-proc printed::label {folder corners} {
-    foreach corner $corners {
+
+proc printed::label {folder limits} {
+    foreach corner [dict get $limits corners] label [dict get $limits labels] {
         if {[string match ${corner}_* $folder] || $folder eq $corner} {
-            set label [string map {_m " -" _ " "} $corner]
             if {[regexp {_vdd_([0-9.]+)(_|$)} $folder -> supply]} {
                 append label ", $supply V"
             }
-            return [list [lsearch $corners $corner] $label]
+            return [list [lsearch [dict get $limits corners] $corner] $label]
         }
     }
-    fail "run folder $folder names no corner of the limits file"
+    figures::fail $folder "names no corner of [dict get $limits path]"
 }
 
-# ----------------------------------------------------------------------------
-# Figures of one log
-# ----------------------------------------------------------------------------
-# The last line that prints a figure holds its value.
-
+# The last line that prints a figure holds its value. Counts are kept as
+# printed, other values get four significant digits.
 proc printed::figures {log wanted} {
-    variable number
-    set text [read_text $log]
+    set numeric $::figures::numeric
     set values {}
-    foreach line [split $text \n] {
+    foreach line [figures::lines [figures::read_text $log]] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set values $name $value
         }
@@ -76,24 +41,18 @@ proc printed::figures {log wanted} {
     set row {}
     foreach name $wanted {
         if {![dict exists $values $name]} {
-            fail "$log prints no $name"
+            figures::fail $log "prints no $name"
         }
         set value [dict get $values $name]
-        if {![regexp $number $value]} {
-            fail "$log prints $name = $value, which is not a number"
+        if {[regexp {^[-+]?[0-9]+$} $value]} {
+            lappend row [expr {int($value)}]
+        } elseif {[regexp $numeric $value]} {
+            lappend row [figures::digits $value]
+        } else {
+            figures::fail $log "prints $name = $value, which is not a number"
         }
-        lappend row [shown $value]
     }
     return $row
-}
-
-# Four significant digits without an exponent, and counts as printed.
-proc printed::shown {value} {
-    if {[regexp {^[-+]?[0-9]+$} $value] || $value == 0} {
-        return [expr {int($value)}]
-    }
-    set decimals [expr {max(0, 3 - int(floor(log10(abs($value)))))}]
-    format %.${decimals}f $value
 }
 
 # ----------------------------------------------------------------------------
@@ -102,38 +61,23 @@ proc printed::shown {value} {
 
 proc printed::main {arguments} {
     variable usage
-    set options {}
-    set words {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        if {$word in {-run -limits}} {
-            if {![llength $arguments]} {
-                fail "$word needs a value, $usage"
-            }
-            set arguments [lassign $arguments value]
-            dict set options $word $value
-        } elseif {[string match -* $word]} {
-            fail "unknown option $word, $usage"
-        } else {
-            lappend words $word
-        }
-    }
+    lassign [figures::options printed.tcl $arguments {-run -limits} $usage] options words
     if {[llength $words] < 2 || ![dict exists $options -run] || ![dict exists $options -limits]} {
-        fail $usage
+        figures::fail printed.tcl $usage
     }
     set wanted [lassign $words bench]
     if {![file isdirectory $bench]} {
-        fail "$bench is not a folder of bench runs"
+        figures::fail $bench "is not a folder of bench runs"
     }
-    set corners [corners [dict get $options -limits]]
+    set limits [figures::read_limits [dict get $options -limits]]
 
     set rows {}
     foreach folder [glob -nocomplain -types d -directory $bench *] {
-        lassign [label [file tail $folder] $corners] order label
+        lassign [label [file tail $folder] $limits] order label
         lappend rows [list $order $label {*}[figures [file join $folder run.log] $wanted]]
     }
     if {![llength $rows]} {
-        fail "$bench holds no run"
+        figures::fail $bench "holds no run"
     }
     set rows [lsort -integer -index 0 [lsort -dictionary -index 1 $rows]]
     set rows [lmap row $rows {lrange $row 1 end}]
@@ -141,14 +85,7 @@ proc printed::main {arguments} {
     set run [regsub -all {\s+} [string trim [dict get $options -run]] " "]
     set text ".. Generated by doc/printed.tcl from the [file tail $bench] runs of the $run.\
               Do not edit by hand.\n\n"
-    append text [table::simple [list corner {*}$wanted] $rows]
+    append text [figures::simple_table [list corner {*}$wanted] $rows]
 }
 
-if {[catch {printed::main $argv} text options]} {
-    if {[dict get $options -errorcode] ne "PRINTED"} {
-        append text \n [dict get $options -errorinfo]
-    }
-    puts stderr $text
-    exit 1
-}
-puts -nonewline $text
+figures::report {printed::main $argv}
