@@ -29,21 +29,25 @@ set mim_gap 2.0
 set SIZES [dict create \
     MN  {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
     MP  {model pfet_01v8_lvt W 40  L 0.35 nf 8} \
-    MRN {model pfet_01v8_lvt W 1   L 0.35 nf 1} \
+    MRN {model pfet_01v8_lvt W 3   L 0.35 nf 1} \
     MTN {model pfet_01v8_lvt W 5   L 0.35 nf 1} \
     MDN {model nfet_01v8_lvt W 6   L 0.35 nf 1} \
     MRP {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
     MTP {model nfet_01v8_lvt W 5   L 0.35 nf 1} \
     MUP {model pfet_01v8_lvt W 4   L 0.5  nf 1} \
     MIP {model pfet_01v8_lvt W 6   L 0.35 nf 1} \
-    MIN {model nfet_01v8_lvt W 1.5 L 0.35 nf 1} \
-    CN  {model cap_mim_m3_1  W 22.2 L 22.2} \
-    CP  {model cap_mim_m3_1  W 22.2 L 22.2} \
+    MIN {model nfet_01v8_lvt W 3   L 0.35 nf 1} \
+    MBX {model nfet_01v8_lvt W 2   L 0.35 nf 1} \
+    MBS {model nfet_01v8_lvt W 2   L 0.35 nf 1} \
+    CN  {model cap_mim_m3_1  W 31.4 L 31.4} \
+    CP  {model cap_mim_m3_1  W 31.4 L 31.4} \
 ]
 
 # Strip nets of each transistor (strips alternate even/odd from the left),
-# which strips tie the device's guard ring (body), and, for reading, the gate
-# net (gates are wired by the route_* procedures).
+# which strips tie the device's guard ring (body, none where another device's
+# strip ties the shared well), and, for reading, the gate net (gates are wired
+# by the route_* procedures). MTP, MRP, MBX and MBS share the isolated p-well
+# PW, which MBX and MBS tie.
 set NETS [dict create \
     MN  {even VSS odd OUT body even gate GN} \
     MP  {even VDD odd OUT body even gate GP} \
@@ -53,8 +57,10 @@ set NETS [dict create \
     MIN {even INB odd VSS body odd  gate XN} \
     MIP {even INB odd VDD body odd  gate IN} \
     MUP {even GP  odd VDD body odd  gate INB} \
-    MTP {even GP  odd XP  body odd  gate INB} \
-    MRP {even VSS odd XP  body odd  gate IN} \
+    MTP {even GP  odd XP  body none gate INB} \
+    MRP {even VSS odd XP  body none gate IN} \
+    MBX {even PW  odd XP  body even gate VSS} \
+    MBS {even PW  odd VSS body even gate XP} \
 ]
 
 # Wire widths and spacings.
@@ -70,8 +76,9 @@ set PLAN [dict create \
     c1b_y 8.85  c1a_y 9.75  via3_y 11.0  capm_bottom 13.0  ring_margin 1.2 \
 ]
 
-set GDS_OUT build/gds/zd_driver.gds
-set LEF_OUT build/lef/zd_driver.lef
+set GDS_OUT   build/gds/zd_driver.gds
+set LEF_OUT   build/lef/zd_driver.lef
+set WELLS_OUT build/gds/wells.inc
 set TOP zd_driver
 
 # ----------------------------------------------------------------------------
@@ -389,7 +396,7 @@ proc place_devices {} {
     # Row A, right of the axis: VDD pFETs, then the deep n-well pair.
     set x [pack {MIP MUP} [expr {$half + 0.18}] 1 0 $g]
     set XY(dnw_left) [expr {$x + 0.5}]
-    set x [pack {MTP MRP} [expr {$XY(dnw_left) + 1.03 + 0.4}] 1 0 $g]
+    set x [pack {MTP MRP MBX MBS} [expr {$XY(dnw_left) + 1.03 + 0.4}] 1 0 $g]
     set XY(dnw_right) [expr {$x + 0.4 + 1.03}]
     # Row B: output devices either side of the OUT track.
     set yg [dict get $PLAN rowB_gate_y]
@@ -404,7 +411,7 @@ proc place_devices {} {
 }
 
 # ----------------------------------------------------------------------------
-# Wells: XN n-well, VDD n-well with the deep n-well (p-well = XP)
+# Wells: XN n-well, VDD n-well with the deep n-well (p-well = PW)
 # ----------------------------------------------------------------------------
 
 proc draw_wells {} {
@@ -412,17 +419,20 @@ proc draw_wells {} {
     # XN n-well over MRN and MTN (their own wells are inside it).
     set r0 [ring_abs MRN]; set r1 [ring_abs MTN]
     set m [expr {0.085 + 0.18}]
-    rect nwell [expr {[lindex $r0 0] - $m}] [expr {min([lindex $r0 1],[lindex $r1 1]) - $m}] \
-               [expr {[lindex $r1 2] + $m}] [expr {max([lindex $r0 3],[lindex $r1 3]) + $m}]
-    # Deep n-well around MTP and MRP; the hole in the n-well is the p-well.
-    set top [expr {max([lindex [ring_abs MTP] 3], [lindex [ring_abs MRP] 3]) + 0.085 + 0.4}]
+    set XY(xn_well) [list [expr {[lindex $r0 0] - $m}] [expr {min([lindex $r0 1],[lindex $r1 1]) - $m}] \
+                          [expr {[lindex $r1 2] + $m}] [expr {max([lindex $r0 3],[lindex $r1 3]) + $m}]]
+    rect nwell {*}$XY(xn_well)
+    # Deep n-well around MTP, MRP, MBX and MBS; the hole in the n-well is the
+    # p-well PW.
+    set top [expr {[tcl::mathfunc::max {*}[lmap name {MTP MRP MBX MBS} {lindex [ring_abs $name] 3}]] + 0.085 + 0.4}]
     set XY(dnw) [list $XY(dnw_left) [expr {-0.485 - 1.03}] $XY(dnw_right) [expr {$top + 1.03}]]
     lassign $XY(dnw) d0 d1 d2 d3
     # One VDD n-well: MIP, MUP, MP and the deep n-well's ring.
     set left [expr {[tap_edge MIP left] - 0.18}]
     set bottom [expr {[lindex [ring_abs MP] 1] - 0.085 - 0.18}]
     rect nwell $left $bottom [expr {$d2 + 0.4}] [expr {$d3 + 0.4}]
-    box values [um [expr {$d0+1.03}]] [um [expr {$d1+1.03}]] [um [expr {$d2-1.03}]] [um [expr {$d3-1.03}]]
+    set XY(pw_well) [list [expr {$d0+1.03}] [expr {$d1+1.03}] [expr {$d2-1.03}] [expr {$d3-1.03}]]
+    box values {*}[lmap v $XY(pw_well) {um $v}]
     erase nwell
     rect dnwell $d0 $d1 $d2 $d3
     # n-tap ring of the deep n-well, in its n-well ring (li only: risers cross it).
@@ -465,6 +475,8 @@ proc wire_rows {} {
         MUP [list GP $T2 VDD $VDD] [list VDD $T1] \
         MTP [list GP $T2 XP $T1] {} \
         MRP [list VSS $VSS XP $T1] {} \
+        MBX [list PW [pw_end MBX] XP $T1] {} \
+        MBS [list PW [pw_end MBS] VSS $VSS] {} \
     ] {
         wire_strips $name $dest $extra
         for {set i 0} {$i < [nstrips $name]} {incr i} {
@@ -600,6 +612,38 @@ proc route_XP {} {
 }
 
 # ----------------------------------------------------------------------------
+# PW: the p-well switch
+# ----------------------------------------------------------------------------
+# The PW strips of MBX and MBS end on m1 at their own ring, which ties the
+# whole p-well. MBX's gate goes down on m3 to the VSS rail, MBS's gate down
+# on m3 to XP on T1.
+
+proc pw_end {name} {
+    return "m1:[expr {[lindex [ring_abs $name] 1] - 0.145}]"
+}
+
+proc gate_to_track {name track net} {
+    global TRACK_Y WIRE
+    gate_bar $name
+    set x [gate_x $name]
+    stack13 $x [gate_y $name]
+    vwire m3 $x $TRACK_Y($track) [gate_y $name] [dict get $WIRE m3]
+    via2_at $x $TRACK_Y($track); on_track $track $net $x
+}
+
+proc route_PW {} {
+    gate_to_track MBX VSS VSS
+    gate_to_track MBS T1 XP
+    # The rings of the four devices (li) are joined across their gaps, so
+    # that MTP and MRP reach PW through li and not only through the well.
+    foreach {left right} {MTP MRP MRP MBX MBX MBS} {
+        set top [expr {min([lindex [ring_abs $left] 3], [lindex [ring_abs $right] 3])}]
+        rect li [expr {[tap_edge $left right] - 0.1}] [lindex [ring_abs $left] 1] \
+                [expr {[tap_edge $right left] + 0.1}] $top
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Guard ring (VSS) around everything, and the ports
 # ----------------------------------------------------------------------------
 
@@ -666,6 +710,21 @@ proc write_lef {path} {
     close $f
 }
 
+# The kit's extraction deck gives neither well junction, so the benches that
+# print junction figures read their drawn area (um2) and perimeter (um) here.
+proc write_wells {path} {
+    global XY
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts $f "* wells.inc -- drawn well junctions of zd_driver, written by layout/zd_driver.tcl"
+    foreach {name box} [list pw $XY(pw_well) xn $XY(xn_well)] {
+        lassign $box x0 y0 x1 y1
+        set w [expr {$x1 - $x0}]; set h [expr {$y1 - $y0}]
+        puts $f [format ".param %s_area = %.4f %s_perim = %.4f" $name [expr {$w * $h}] $name [expr {2 * ($w + $h)}]]
+    }
+    close $f
+}
+
 proc fix_gds_dates {path} {
     set f [open $path rb]; set data [read $f]; close $f
     set stamp [binary format S12 {100 1 1 0 0 0 100 1 1 0 0 0}]
@@ -692,13 +751,14 @@ proc fix_gds_dates {path} {
 # ----------------------------------------------------------------------------
 
 proc main {} {
-    global TOP GDS_OUT LEF_OUT
+    global TOP GDS_OUT LEF_OUT WELLS_OUT
     build_devices
     place_devices
     draw_wells
     wire_rows
     route_XN
     route_XP
+    route_PW
     route_GN
     route_GP
     route_INB
@@ -713,4 +773,5 @@ proc main {} {
     select clear
     write_gds $GDS_OUT
     write_lef $LEF_OUT
+    write_wells $WELLS_OUT
 }

@@ -12,14 +12,14 @@ C {ipin.sym} -640 -480 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -480 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -640 -440 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -640 -400 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CN model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CN model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
 N -400 -330 -400 -350 {lab=XN}
 C {lab_pin.sym} -400 -350 3 0 {name=l1 sig_type=std_logic lab=XN}
 N -400 -270 -400 -250 {lab=IN}
 C {lab_pin.sym} -400 -250 1 0 {name=l2 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MRN
 L=0.35
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ N 380 -300 360 -300 {lab=GN}
 C {lab_pin.sym} 360 -300 0 0 {name=l17 sig_type=std_logic lab=GN}
 N 420 -300 440 -300 {lab=VSS}
 C {lab_pin.sym} 440 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=CP model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=CP model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
 N -400 70 -400 50 {lab=XP}
 C {lab_pin.sym} -400 50 3 0 {name=l19 sig_type=std_logic lab=XP}
 N -400 130 -400 150 {lab=IN}
@@ -130,8 +130,8 @@ N -180 130 -180 150 {lab=VSS}
 C {lab_pin.sym} -180 150 1 0 {name=l22 sig_type=std_logic lab=VSS}
 N -220 100 -240 100 {lab=IN}
 C {lab_pin.sym} -240 100 0 0 {name=l23 sig_type=std_logic lab=IN}
-N -180 100 -160 100 {lab=XP}
-C {lab_pin.sym} -160 100 0 1 {name=l24 sig_type=std_logic lab=XP}
+N -180 100 -160 100 {lab=PW}
+C {lab_pin.sym} -160 100 0 1 {name=l24 sig_type=std_logic lab=PW}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MTP
 L=0.35
 W=5
@@ -152,8 +152,8 @@ N 20 130 20 150 {lab=XP}
 C {lab_pin.sym} 20 150 1 0 {name=l26 sig_type=std_logic lab=XP}
 N -20 100 -40 100 {lab=INB}
 C {lab_pin.sym} -40 100 0 0 {name=l27 sig_type=std_logic lab=INB}
-N 20 100 40 100 {lab=XP}
-C {lab_pin.sym} 40 100 0 1 {name=l28 sig_type=std_logic lab=XP}
+N 20 100 40 100 {lab=PW}
+C {lab_pin.sym} 40 100 0 1 {name=l28 sig_type=std_logic lab=PW}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MUP
 L=0.5
 W=4
@@ -222,7 +222,7 @@ N 20 460 40 460 {lab=VDD}
 C {lab_pin.sym} 40 460 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=MIN
 L=0.35
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,3 +242,48 @@ N 180 460 160 460 {lab=XN}
 C {lab_pin.sym} 160 460 0 0 {name=l43 sig_type=std_logic lab=XN}
 N 220 460 240 460 {lab=VSS}
 C {lab_pin.sym} 240 460 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {p-well switch: PW to the lower of XP and VSS} -420 170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MBX
+L=0.35
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 20 230 20 210 {lab=PW}
+C {lab_pin.sym} 20 210 3 0 {name=l45 sig_type=std_logic lab=PW}
+N 20 290 20 310 {lab=XP}
+C {lab_pin.sym} 20 310 1 0 {name=l46 sig_type=std_logic lab=XP}
+N -20 260 -40 260 {lab=VSS}
+C {lab_pin.sym} -40 260 0 0 {name=l47 sig_type=std_logic lab=VSS}
+N 20 260 40 260 {lab=PW}
+C {lab_pin.sym} 40 260 0 1 {name=l48 sig_type=std_logic lab=PW}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=MBS
+L=0.35
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 220 230 220 210 {lab=PW}
+C {lab_pin.sym} 220 210 3 0 {name=l49 sig_type=std_logic lab=PW}
+N 220 290 220 310 {lab=VSS}
+C {lab_pin.sym} 220 310 1 0 {name=l50 sig_type=std_logic lab=VSS}
+N 180 260 160 260 {lab=XP}
+C {lab_pin.sym} 160 260 0 0 {name=l51 sig_type=std_logic lab=XP}
+N 220 260 240 260 {lab=PW}
+C {lab_pin.sym} 240 260 0 1 {name=l52 sig_type=std_logic lab=PW}
