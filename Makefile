@@ -49,10 +49,11 @@ clean:
 # ----------------------------------------------------------------------------
 # Datasheet tables
 # ----------------------------------------------------------------------------
-# Written from the last sign-off run in build/signoff/driver and the
-# capacitance-only values in doc/runs/c-only.csv. RUN names that run.
+# Written from the last sign-off run in build/signoff/driver, the first
+# cell's values in doc/runs/first-cell.csv and the capacitance-only values in
+# doc/runs/c-only.csv. RUN names the sign-off run.
 SPEC   := build/signoff/driver/spec
-LIMITS := signoff/driver.limits.toml
+LIMITS := signoff/driver.toml
 PRINT  := tclsh doc/printed.tcl -run "$(RUN)" -limits $(LIMITS)
 
 .PHONY: tables
@@ -60,10 +61,13 @@ tables:
 	@test -n "$(RUN)" || { echo "make tables RUN='sign-off run of ...'" >&2; exit 1; }
 	cp $(SPEC)/values.csv doc/runs/rc.csv
 	tclsh doc/figures.tcl -run "$(RUN)" -limits $(LIMITS) doc/runs/rc.csv \
+	  -first doc/runs/first-cell.csv -first-run "sign-off run of 23 December 2026 \
+	  (.ci/run on a clean clone of commit 59fc8e2, 2 cores, extraction with wire resistance)" \
 	  -against doc/runs/c-only.csv -against-run "capacitance-only run of the same sources" \
 	  > doc/tables/figures.rst
 	$(PRINT) $(SPEC)/tran   fall_ns rise_ns settle_cycles > doc/tables/tran.rst
 	$(PRINT) $(SPEC)/ratio  fall_ns rise_ns plain_fall_ns plain_rise_ns gain > doc/tables/ratio.rst
 	$(PRINT) $(SPEC)/leak   ileak_low_na ileak_high_na ileak_na > doc/tables/leak.rst
 	$(PRINT) $(SPEC)/vmin   vdd_min_v > doc/tables/vmin.rst
-	$(PRINT) $(SPEC)/stress vmax_v vfwd_v vwell_v restart_low_ns restart_high_ns > doc/tables/stress.rst
+	$(PRINT) $(SPEC)/stress vmax_v vfwd_v vxp_v vxn_v vwell_v restart_low_ns restart_high_ns > doc/tables/stress.rst
+	$(PRINT) $(SPEC)/hold   hold_high_us hold_low_us fmin_khz > doc/tables/hold.rst

@@ -7,7 +7,9 @@ zd_driver, findings of the design review
 
 The plan of the driver was reviewed before any design work, and the cases
 below came out of that review, of a second reading of the plan, and of the
-review of the first drawn cell with a mutant draw of its benches. Each row
+review of the first drawn cell with a mutant draw of its benches. Rows 16 to
+18 are the findings of the second round, which reviewed the second design
+cycle before it was drawn. Each row
 names the case that fails, its severity, the fix and the test or run that
 covers it. A finding whose part is not built yet names the row of the pending
 list under which it stays open.
@@ -161,6 +163,42 @@ list under which it stays open.
      - A stand-in whose OUT reaches VSS 5 ns before IN falls.
      - ``stress-3.4`` (the restart rise is timed at 18.5 ns instead of the
        half period).
+   * - 16
+     - The quarter-CB fault cannot fail the gain row of the drawn cell. With
+       CN and CP at 2 pF, a quarter still drives the gates to about 0.7 V at
+       0.4 V, so the driver stays tens of times faster than the plain
+       inverter (second round of the review, row 11).
+     - medium
+     - The fault stays a ``[[fault]]`` entry with CB where the yield row puts
+       it, and a survivor is listed with its measured gain under
+       ``driver:faults:quarter_cb``.
+     - The ``[[fault]]`` run of the sign-off run (Section 6 of the
+       datasheet). The tool-sized params are not generated yet.
+   * - 17
+     - The well junctions of PW and XN are not in the extracted netlist. The
+       kit's Magic deck extracts the p-well over the deep n-well as an
+       overlap capacitance and gives no diode, so junction figures of the
+       extracted netlist would read low by about 0.1 V (second round,
+       row 12).
+     - medium
+     - The layout script writes the drawn area and perimeter of both wells
+       to ``benches/wells.inc``, signoff compares that file with the one
+       rebuilt from the layout, and the stress bench adds both junctions as
+       the kit's well diodes on the internal nets.
+     - The stress bench in the sign-off run, the ``[[rebuilt]]`` entry of
+       ``benches/wells.inc``, and the stress tests of the diode units and
+       polarity (datasheet, Section 5.7).
+   * - 18
+     - The kept study scripts reproduce only some figures of their tables
+       (three of thirteen junction-bias cases, four of fourteen yield rows,
+       no mismatch attribution), so the second cycle cannot rest on the
+       others (second round, row 13).
+     - low
+     - Every figure that the second cycle relies on is measured in the
+       project's own benches on the extracted netlist.
+     - The sign-off run of the second cell, and the MIN comparison of 40 and
+       200 mismatch samples at 1.5 um, 2 um and 3 um (datasheet,
+       Section 5.4).
 
 2. Hazards added
 ================

@@ -7,7 +7,8 @@ package require csv
 
 namespace eval figures {
     variable usage   "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
-                      \[-against OTHER.csv -against-run TEXT\]"
+                      \[-against OTHER.csv -against-run TEXT\]\
+                      \[-first FIRST.csv -first-run TEXT\]"
     variable numeric {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable sizes   {area_um2 width_um height_um}
     variable columns {row where value unit netlist}
@@ -89,16 +90,43 @@ proc figures::expect {place key value kinds} {
     return $text
 }
 
+# The lines of a configuration with those of its included files ahead of
+# its own, each with its place. Included paths are taken from the project's
+# root, as signoff takes them.
+proc figures::config_lines {path {seen {}}} {
+    if {$path in $seen} {
+        fail $path "includes itself"
+    }
+    set own {}
+    set included {}
+    set table ""
+    set number 0
+    foreach line [lines [read_text $path]] {
+        incr number
+        lappend own [list $path:$number $line]
+        if {[regexp {^\s*\[} $line]} {
+            set table $line
+        } elseif {$table eq "" && [regexp {^\s*include\s*=\s*(.*?)\s*$} $line -> text]} {
+            set other [expect $path:$number include [toml_value $path:$number $text] string]
+            lappend included {*}[config_lines $other [linsert $seen end $path]]
+        }
+    }
+    return [concat $included $own]
+}
+
 proc figures::read_limits {path} {
     variable sizes
     set corners {}
     set specs   {}
     set table   ""
-    set number  0
+    set file    ""
 
-    foreach line [lines [read_text $path]] {
-        incr number
-        set place $path:$number
+    foreach entry [config_lines $path] {
+        lassign $entry place line
+        if {[regsub {:\d+$} $place ""] ne $file} {
+            set file [regsub {:\d+$} $place ""]
+            set table ""
+        }
 
         if {[regexp {^\s*(#.*)?$} $line]} {
             continue
@@ -351,6 +379,52 @@ proc figures::status {spec found} {
     return $word
 }
 
+# Corners of the least and the greatest figure of a row. Of equal figures
+# the corner that comes first in the limits file is kept.
+proc figures::extremes {found columns} {
+    set least    ""
+    set greatest ""
+    foreach corner $columns {
+        if {![dict exists $found $corner]} {
+            continue
+        }
+        set value [dict get $found $corner text]
+        if {$least eq "" || $value < [dict get $found $least text]} {
+            set least $corner
+        }
+        if {$greatest eq "" || $value > [dict get $found $greatest text]} {
+            set greatest $corner
+        }
+    }
+    return [list $least $greatest]
+}
+
+# Corners of the deciding figure, which has the least margin to the limit.
+# A row without a limit is decided by its range.
+proc figures::deciding {spec found columns} {
+    lassign [extremes $found $columns] least greatest
+    if {$least eq ""} {
+        return {}
+    }
+    set lower [dict exists $spec min]
+    set upper [dict exists $spec max]
+    if {$lower && $upper} {
+        set above [expr {[dict get $spec max] - [dict get $found $greatest text]}]
+        set below [expr {[dict get $found $least text] - [dict get $spec min]}]
+        if {$above < $below} {
+            return [list $greatest]
+        }
+        return [list $least]
+    }
+    if {$upper} {
+        return [list $greatest]
+    }
+    if {$lower || $least eq $greatest} {
+        return [list $least]
+    }
+    return [list $least $greatest]
+}
+
 proc figures::count {number singular plural} {
     return "$number [expr {$number == 1 ? $singular : $plural}]"
 }
@@ -420,6 +494,36 @@ proc figures::figures_table {limits values run} {
     set text "Every row of the specification is listed below with its figure at each\
               corner, from the $run.\n\n"
     append text [simple_table [list row limit unit {*}$labels status] $body]
+    return $text
+}
+
+proc figures::first_table {limits values firsts run first_run} {
+    lassign [columns $limits] columns labels
+    set body {}
+    dict for {name spec} [dict get $limits rows] {
+        set line [list $name [limit $spec] [dict get $spec unit]]
+        foreach found [list [lookup $values $name] [lookup $firsts $name]] {
+            set corners [deciding $spec $found $columns]
+            if {![llength $corners]} {
+                lappend line none ""
+            } else {
+                set figures [lmap corner $corners {shown $spec [dict get $found $corner text]}]
+                set places  [lmap corner $corners {lindex $labels [lsearch -exact $columns $corner]}]
+                lappend line [join $figures " to "] [join $places " to "]
+            }
+            lappend line [status $spec $found]
+        }
+        lappend body $line
+    }
+
+    set text "Every row of the specification is listed below with its deciding figure\
+              from the $run and from the first drawn cell's $first_run. The deciding\
+              figure is the one with the least margin to the limit, which is the\
+              greatest figure under an upper limit and the least over a lower limit.\
+              A row without a limit shows the range of its figures, and a row without\
+              a figure in a run shows none.\n\n"
+    set header {row limit unit "this run" corner status "first cell" corner status}
+    append text [simple_table $header $body]
     return $text
 }
 
@@ -518,13 +622,16 @@ proc figures::options {script arguments names usage} {
 
 proc figures::main {arguments} {
     variable usage
-    lassign [options figures.tcl $arguments {-run -limits -against -against-run} $usage] \
-        options files
+    set names {-run -limits -against -against-run -first -first-run}
+    lassign [options figures.tcl $arguments $names $usage] options files
     if {[llength $files] != 1 || ![dict exists $options -run] || ![dict exists $options -limits]} {
         fail figures.tcl $usage
     }
     if {[dict exists $options -against] != [dict exists $options -against-run]} {
         fail figures.tcl "-against and -against-run go together, $usage"
+    }
+    if {[dict exists $options -first] != [dict exists $options -first-run]} {
+        fail figures.tcl "-first and -first-run go together, $usage"
     }
 
     set run    [regsub -all {\s+} [string trim [dict get $options -run]] " "]
@@ -534,6 +641,11 @@ proc figures::main {arguments} {
     set text ".. Generated by doc/figures.tcl from the values of the $run.\
               Do not edit by hand.\n\n"
     append text [figures_table $limits $values $run]
+    if {[dict exists $options -first]} {
+        set firsts    [read_values [dict get $options -first] $limits]
+        set first_run [regsub -all {\s+} [string trim [dict get $options -first-run]] " "]
+        append text \n [first_table $limits $values $firsts $run $first_run]
+    }
     if {[dict exists $options -against]} {
         set others    [read_values [dict get $options -against] $limits]
         set other_run [regsub -all {\s+} [string trim [dict get $options -against-run]] " "]

@@ -18,10 +18,19 @@ and MUP on the same edge, so no plain-VDD NMOS edge lies in the path from IN
 to OUT. This is topology A of the architecture (zarin-drive architecture,
 Section 3.2).
 
-PMOS devices on XN (MRN, MTN) sit in an n-well of their own tied to XN, and
-NMOS devices on XP (MRP, MTP) in an isolated p-well tied to XP inside a deep
-n-well at VDD, so no junction is forward-biased by the boost in steady
-operation. The load is outside the cell.
+PMOS devices on XN (MRN, MTN) sit in an n-well of their own tied to XN. The
+NMOS devices on XP (MRP, MTP) sit in an isolated p-well (PW) inside a deep
+n-well at VDD, and two small nfets in the same well switch PW to the lower of
+XP and VSS: MBX conducts while XP is below VSS and MBS while it is above. The
+load is outside the cell.
+
+This is the second drawn cell (zarin-drive architecture, Section 3.6). The
+first cell missed the yield row after extraction, because MRN (1 um) did not
+finish resetting XN in the low phase at 0.3 V, and its p-well, tied to XP,
+was forward-biased against its sources whenever XP rose above VSS. MRN is
+now 3 um wide, CN and CP are about 2 pF each, MIN is 3 um wide, and the
+p-well is switched. Every table below gives the first cell's figures beside
+the second's.
 
 2. Ports
 ========
@@ -41,24 +50,30 @@ VSS     ground     substrate and source ground
 ==========
 
 Every transistor is an lvt device of sky130A. The sizes below are drawn in
-the schematic and the layout, and LVS holds the layout to them.
+the schematic and the layout, and LVS holds the layout to them. The last
+column gives the first cell's size where it differs.
 
-======  ==============  ==========================  ===========  ==========
-device  model           drain, gate, source, body   W/L (um)     fingers
-======  ==============  ==========================  ===========  ==========
+======  ==============  ==========================  ===========  =======  ===========
+device  model           drain, gate, source, body   W/L (um)     fingers  first cell
+======  ==============  ==========================  ===========  =======  ===========
 MN      nfet_01v8_lvt   OUT, GN, VSS, VSS           20/0.35      4
 MP      pfet_01v8_lvt   OUT, GP, VDD, VDD           40/0.35      8
-MRN     pfet_01v8_lvt   XN, GN, VDD, XN             1/0.35       1
+MRN     pfet_01v8_lvt   XN, GN, VDD, XN             3/0.35       1        1/0.35
 MTN     pfet_01v8_lvt   GN, INB, XN, XN             5/0.35       1
 MDN     nfet_01v8_lvt   GN, INB, VSS, VSS           6/0.35       1
-MRP     nfet_01v8_lvt   XP, IN, VSS, XP             20/0.35      4
-MTP     nfet_01v8_lvt   GP, INB, XP, XP             5/0.35       1
+MRP     nfet_01v8_lvt   XP, IN, VSS, PW             20/0.35      4        body XP
+MTP     nfet_01v8_lvt   GP, INB, XP, PW             5/0.35       1        body XP
 MUP     pfet_01v8_lvt   GP, INB, VDD, VDD           4/0.5        1
 MIP     pfet_01v8_lvt   INB, IN, VDD, VDD           6/0.35       1
-MIN     nfet_01v8_lvt   INB, XN, VSS, VSS           1.5/0.35     1
-CN      cap_mim_m3_1    top XN, bottom IN           22.2 x 22.2  about 1 pF
-CP      cap_mim_m3_1    top XP, bottom IN           22.2 x 22.2  about 1 pF
-======  ==============  ==========================  ===========  ==========
+MIN     nfet_01v8_lvt   INB, XN, VSS, VSS           3/0.35       1        1.5/0.35
+MBX     nfet_01v8_lvt   PW, VSS, XP, PW             2/0.35       1        none
+MBS     nfet_01v8_lvt   PW, XP, VSS, PW             2/0.35       1        none
+CN      cap_mim_m3_1    top XN, bottom IN           31.4 x 31.4           22.2 x 22.2
+CP      cap_mim_m3_1    top XP, bottom IN           31.4 x 31.4           22.2 x 22.2
+======  ==============  ==========================  ===========  =======  ===========
+
+CN and CP are about 2 pF each (1 pF in the first cell). MIN was chosen at
+3 um from the extracted yield and the leakage row (Section 5.4).
 
 4. Layout
 =========
@@ -70,6 +85,15 @@ between them. The control devices form the row below, and MN and MP form the
 bottom row on either side of the OUT track. A closed p+ guard ring on VSS
 surrounds the cell. The bottom plates (metal 3) of the MIM pair are on IN, so
 their parasitic loads the clock source and not the boost nodes.
+
+MTP, MRP, MBX and MBS sit side by side in the deep n-well, whose n-well ring
+is tied to VDD. Their p+ guard rings are joined on li across the gaps and
+form the tap of PW, which MBX and MBS tie to their PW strips on metal 1. The
+kit's extraction deck gives neither the PW to deep n-well junction nor the
+XN n-well to substrate junction, so the layout script writes the drawn area
+and perimeter of both wells to ``benches/wells.inc``, and the stress bench
+adds them as kit well diodes (Section 5.7). Signoff rebuilds the file from
+the layout and compares it with the committed copy.
 
 The layout figures of the sign-off run of 23 December 2026 (signoff 1.6c,
 ``.ci/run`` on a clean clone of commit 59fc8e2, the sources of this cell and

@@ -94,6 +94,16 @@ proc figures::status {text row} {
     return -code error "no line for row $row"
 }
 
+# Cells of the line for a row in the numbered table.
+proc figures::line {text number row} {
+    foreach cells [cells $text $number] {
+        if {[lindex $cells 0] eq $row} {
+            return $cells
+        }
+    }
+    return -code error "no line for row $row in table $number"
+}
+
 proc figures::statuses {values rows} {
     set text [table $values]
     lmap row $rows {status $text $row}
@@ -226,9 +236,48 @@ test figures-4.8 {a limits line that cannot be read is an error} -body {
     list $code [string length $out] [string map [list $figures::root/ ""] [string trim $err]]
 } -result {1 0 {tests/cases/figures_bad_limits.toml:15: an array or inline table must close on the line it opens}}
 
+test figures-4.9 {a row of the first cell that is not in the limits file is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_unknown_row.csv] -first-run "first run"
+} -result {1 0 {tests/cases/figures_unknown_row.csv:3: row 'gain' is not in tests/cases/figures_limits.toml}}
+
+test figures-4.10 {a garbled first-cell file is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_bad_number.csv] -first-run "first run"
+} -result {1 0 {tests/cases/figures_bad_number.csv:4: value '9.86.2' of row delay is not a number}}
+
+test figures-4.11 {a missing first-cell file is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_none.csv] -first-run "first run"
+} -result {1 0 {tests/cases/figures_none.csv: cannot be read, no such file or directory}}
+
+test figures-4.12 {-first without -first-run is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_worst_last.csv]
+} -match glob -result {1 0 {figures.tcl: -first and -first-run go together, usage: *}}
+
+test figures-4.13 {-first-run without -first is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv -first-run "first run"
+} -match glob -result {1 0 {figures.tcl: -first and -first-run go together, usage: *}}
+
 # ----------------------------------------------------------------------------
 # Sign-off run and datasheet
 # ----------------------------------------------------------------------------
+
+# Rows of the specification table whose status says that they have no figure.
+proc figures::unmeasured {limits values} {
+    lassign [generate -run "test run" -limits [path $limits] [path $values]] code text err
+    if {$code != 0} {
+        return -code error "exit $code: $err"
+    }
+    set rows {}
+    foreach cells [cells $text 1] {
+        if {[string match "not measured*" [lindex $cells end]]} {
+            lappend rows [lindex $cells 0]
+        }
+    }
+    return $rows
+}
 
 test figures-5.1 {the first cell's run misses the yield row and meets the delay row} -body {
     lassign [figures::generate -run "first cell" \
@@ -253,5 +302,156 @@ test figures-5.2 {the committed doc/tables/figures.rst has a line for every row}
         set name
     }]
 } -result {1 {}}
+
+test figures-5.3 {every row of the specification has a figure in doc/runs/rc.csv} -body {
+    figures::unmeasured signoff/driver.limits.toml doc/runs/rc.csv
+} -result {}
+
+test figures-5.4 {a row of the specification without a figure is found} -body {
+    figures::unmeasured tests/cases/figures_limits.toml tests/cases/figures_just_over.csv
+} -result {leakage}
+
+test figures-5.5 {every row of the specification has a figure in doc/runs/first-cell.csv} -body {
+    figures::unmeasured signoff/driver.limits.toml doc/runs/first-cell.csv
+} -result {}
+
+# ----------------------------------------------------------------------------
+# First cell
+# ----------------------------------------------------------------------------
+# The rising file holds each row's figures in increasing corner order and the
+# falling file in decreasing order, so one table picks from both ends.
+
+namespace eval figures {
+    variable first_limits tests/cases/figures_first_limits.toml
+    variable rising       tests/cases/figures_first_rising.csv
+    variable falling      tests/cases/figures_first_falling.csv
+}
+
+proc figures::first {values first args} {
+    lassign [generate -run "test run" -limits [path $figures::first_limits] [path $values] \
+        -first [path $first] -first-run "first run" {*}$args] code out err
+    if {$code != 0} {
+        return -code error "exit $code: $err"
+    }
+    return $out
+}
+
+test figures-6.1 {one line per row in the order of the limits file} -body {
+    set text [figures::first $figures::rising $figures::falling]
+    lmap cells [figures::cells $text 2] {lindex $cells 0}
+} -result {delay swing bias slew leakage}
+
+test figures-6.2 {a max row shows its greatest figure in either order} -body {
+    figures::line [figures::first $figures::rising $figures::falling] 2 delay
+} -result {delay {at most 100} ns 70.00 {ff 85} met 70.00 {tt 27} met}
+
+test figures-6.3 {a min row shows its least figure in either order} -body {
+    figures::line [figures::first $figures::rising $figures::falling] 2 swing
+} -result {swing {at least 95} % 96.00 {tt 27} met 96.00 {ff 85} met}
+
+test figures-6.4 {a row with both limits shows the figure nearest either limit} -body {
+    figures::line [figures::first $figures::rising $figures::falling] 2 bias
+} -result {bias {at least 0.3, at most 0.5} V 0.3200 {tt 27} met 0.4800 {tt 27} met}
+
+test figures-6.5 {a row without a limit shows its range in either order} -body {
+    figures::line [figures::first $figures::rising $figures::falling] 2 slew
+} -result {slew {no limit} ns {10.00 to 30.00} {tt 27 to ff 85} measured {10.00 to 30.00} {ff 85 to tt 27} measured}
+
+test figures-6.6 {a row without figures in either run shows none} -body {
+    figures::line [figures::first $figures::rising $figures::falling] 2 leakage
+} -result {leakage {at most 50} nA none {} {not measured} none {} {not measured}}
+
+test figures-6.7 {a row missing in the first cell shows none there} -body {
+    set text [figures::table tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_worst_last.csv] -first-run "first run"]
+    list [figures::line $text 2 area] [figures::line $text 2 slew]
+} -result {{area {at most 20000} um2 2600 layout {met (stretch)} none {} {not measured (stretch)}}\
+    {slew {no limit} ns 16.40 {tt 27} {measured (stretch)} none {} {not measured (stretch)}}}
+
+test figures-6.8 {a figure just past its limit is missed in either run} -body {
+    set text [figures::table tests/cases/figures_just_over.csv \
+        -first [figures::path tests/cases/figures_just_under.csv] -first-run "first run"]
+    lmap row {delay swing yield} {figures::line $text 2 $row}
+} -result {{delay {at most 100} ns 100.0 {ss -20} missed 100.0 {ss -20} met}\
+    {swing {at least 95} % 95.00 {ss -20} met 95.00 {ss -20} missed}\
+    {yield {at least 0.95} {} 0.975 {ss -20} met 0.925 {ss -20} missed}}
+
+test figures-6.9 {of equal figures the first corner of the limits file is shown} -body {
+    set text [figures::table tests/cases/figures_moved_before.csv \
+        -first [figures::path tests/cases/figures_moved_before.csv] -first-run "first run"]
+    lmap row {delay swing} {lrange [figures::line $text 2 $row] 3 4}
+} -result {{100.0 {tt 27}} {100.0 {tt 27}}}
+
+test figures-6.10 {the table is introduced by a sentence that names both runs} -body {
+    set text [figures::first $figures::rising $figures::falling]
+    regexp -line {^Every row .* deciding figure.*$} $text sentence
+    string match "*from the test run and from the first drawn cell's first run.*" $sentence
+} -result 1
+
+test figures-6.11 {the first-cell table comes before the moved table} -body {
+    set text [figures::table tests/cases/figures_moved_after.csv \
+        -first [figures::path tests/cases/figures_moved_before.csv] -first-run "first run" \
+        -against [figures::path tests/cases/figures_moved_before.csv] -against-run "run before"]
+    list [figures::line $text 2 delay] [lindex [figures::cells $text 3] 0]
+} -result {{delay {at most 100} ns 101.0 {tt 27} missed 100.0 {tt 27} met}\
+    {delay {tt 27} ns 100.0 101.0 +1.01}}
+
+# ----------------------------------------------------------------------------
+# Configuration with an include
+# ----------------------------------------------------------------------------
+# Included paths are taken from the project's root, so these cases run there.
+
+proc figures::from_root {config values} {
+    variable root
+    set here [pwd]
+    cd $root
+    try {
+        lassign [generate -run "test run" -limits $config [path $values]] code out err
+    } finally {
+        cd $here
+    }
+    list $code $out [string map [list $root/ ""] [string trim $err]]
+}
+
+# Row lines with their spacing collapsed, the added row and the rules left out.
+proc figures::rows_of {text} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^=} $line] || [string match clock_min* $line]} {
+            continue
+        }
+        lappend kept [regsub -all {\s+} [string trim $line] " "]
+    }
+    return $kept
+}
+
+test figures-7.1 {a configuration adds its own rows after the included ones} -body {
+    lassign [figures::from_root tests/cases/figures_config.toml \
+        tests/cases/figures_just_under.csv] code out
+    lassign [figures::from_root tests/cases/figures_limits.toml \
+        tests/cases/figures_just_under.csv] - plain
+    set rows [lmap line [split $out \n] {lindex $line 0}]
+    list $code [lsearch $rows clock_min] [expr {[lsearch $rows clock_min] > [lsearch $rows delay]}] \
+        [string match "*clock_min*no limit*kHz*not measured*" $out] \
+        [string equal [figures::rows_of $out] [figures::rows_of $plain]]
+} -match glob -result {0 * 1 1 1}
+
+test figures-7.2 {a missing included file is an error} -body {
+    lassign [figures::from_root tests/cases/figures_config_missing.toml \
+        tests/cases/figures_just_under.csv] code out err
+    list $code [string length $out] $err
+} -result {1 0 {tests/cases/figures_nowhere.toml: cannot be read, no such file or directory}}
+
+test figures-7.3 {a configuration that includes itself is an error} -body {
+    lassign [figures::from_root tests/cases/figures_config_loop.toml \
+        tests/cases/figures_just_under.csv] code out err
+    list $code [string length $out] $err
+} -result {1 0 {tests/cases/figures_config_loop.toml: includes itself}}
+
+test figures-7.4 {the included rows keep their own lines in messages} -body {
+    lassign [figures::from_root tests/cases/figures_config.toml \
+        tests/cases/figures_unknown_row.csv] code out err
+    list $code $err
+} -result {1 {tests/cases/figures_unknown_row.csv:3: row 'gain' is not in tests/cases/figures_config.toml}}
 
 cleanupTests

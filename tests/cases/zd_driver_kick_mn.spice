@@ -13,5 +13,6 @@ bgn    gn   VSS  v =  0.0*(1-v(phase,VSS))  +   1.3*v(phase,VSS)
 bgp    gp   VSS  v = -0.5*(1-v(phase,VSS))  +   0.4*v(phase,VSS)
 bxn    xn   VSS  v = -0.1*(1-v(phase,VSS))  +   1.2*v(phase,VSS)
 bxp    xp   VSS  v = -0.5*(1-v(phase,VSS))  +   0.7*v(phase,VSS)
+bpw    pw   VSS  v = -0.5*(1-v(phase,VSS))  +   0.7*v(phase,VSS)
 binb   inb  VSS  v =  0.4*(1-v(phase,VSS))  +   0.1*v(phase,VSS)
 .ends zd_driver

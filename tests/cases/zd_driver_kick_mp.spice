@@ -14,5 +14,6 @@ bgn    gn   VSS  v =  0.0*(1-v(phase,VSS))  +   1.0*v(phase,VSS)
 bgp    gp   VSS  v = -0.8*(1-v(phase,VSS))  +   0.6*v(phase,VSS)
 bxn    xn   VSS  v = -0.2*(1-v(phase,VSS))  +   0.9*v(phase,VSS)
 bxp    xp   VSS  v = -0.8*(1-v(phase,VSS))  +   0.7*v(phase,VSS)
+bpw    pw   VSS  v = -0.8*(1-v(phase,VSS))  +   0.7*v(phase,VSS)
 binb   inb  VSS  v =  0.5*(1-v(phase,VSS))  +   0.1*v(phase,VSS)
 .ends zd_driver

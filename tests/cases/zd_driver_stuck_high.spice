@@ -8,5 +8,6 @@ rgn    gn   VSS  1meg
 rgp    gp   VDD  1meg
 rxn    xn   VDD  1meg
 rxp    xp   VSS  1meg
+rpw    pw   VSS  1meg
 rinb   inb  VSS  1meg
 .ends zd_driver
