@@ -130,7 +130,8 @@ list under which it stays open.
        each, and reports the worse case.
      - The stress bench and ``stress-1.2``. After the stop high XN falls to
        about 0.04 V and MRN's source junction sees 0.56 V at ff 27 C and
-       0.6 V on the extracted netlist. The junction bias rows stay open.
+       0.6 V on the first cell's extracted netlist and 0.57 V on the
+       second's (``vxn_v``). The junction bias rows stay open.
    * - 13
      - The first drawn cell misses the yield row after extraction. At
        ss 27 C and 0.3 V the nominal fall is 456 ns, and mismatch samples
@@ -141,10 +142,12 @@ list under which it stays open.
      - high
      - The second design cycle widens MRN, enlarges the mirrored MIM pair
        and sizes MIN from the extracted yield (zarin-drive architecture,
-       Section 3.6). This cell is measured as it stands.
+       Section 3.6). The second cell has MRN 3/0.35, CN and CP of 31.4 um
+       on a side and MIN 3/0.35.
      - The mc bench in the sign-off run, 40 samples after extraction with
-       wire resistance: 22 of 40 pass (0.55), see ``driver:spec:yield``.
-       ``mc-1.1`` to ``mc-4.1`` test the pass figure.
+       wire resistance: 22 of 40 passed on the first cell (0.55) and 40 of
+       40 pass on the second (1.0), and 199 of 200 outside CI (datasheet,
+       Section 5.4). ``mc-1.1`` to ``mc-4.1`` test the pass figure.
    * - 14
      - The settle loop of the tran bench started at cycle 8 instead of 4
        passed every test, because ngspice reads an index past the end of a
@@ -221,5 +224,11 @@ circuit or the layout is checked against.
      - XP kicked about VDD above VSS at power-up, at every corner
      - printed by the junction bias rows, which are open
    * - boost droop over a long high phase
-     - ff 85 C, 0.4 V, OUT returns to VDD with IN held high
-     - ``hold-1.1``, a listed miss, and the hold rule of the sizing search
+     - ff 85 C, 0.4 V, OUT leaves its low level with IN held high
+     - the hold bench and its printed lowest clock, ``hold-1.1``, a listed
+       miss, and the hold rule of the sizing search
+   * - switched p-well lagging its boost node at the first edges
+     - MRP's drain in PW at the first falling edge from a discharged XP,
+       before MBX turns on, at every corner
+     - the stress bench's ``vxp_v`` and the junction bias rows, which are
+       open

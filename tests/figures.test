@@ -266,7 +266,14 @@ test figures-4.13 {-first-run without -first is an error} -body {
 
 # Rows of the specification table whose status says that they have no figure.
 proc figures::unmeasured {limits values} {
-    lassign [generate -run "test run" -limits [path $limits] [path $values]] code text err
+    variable root
+    set here [pwd]
+    cd $root
+    try {
+        lassign [generate -run "test run" -limits $limits [path $values]] code text err
+    } finally {
+        cd $here
+    }
     if {$code != 0} {
         return -code error "exit $code: $err"
     }
@@ -303,8 +310,8 @@ test figures-5.2 {the committed doc/tables/figures.rst has a line for every row}
     }]
 } -result {1 {}}
 
-test figures-5.3 {every row of the specification has a figure in doc/runs/rc.csv} -body {
-    figures::unmeasured signoff/driver.limits.toml doc/runs/rc.csv
+test figures-5.3 {every row of the configuration has a figure in doc/runs/rc.csv} -body {
+    figures::unmeasured signoff/driver.toml doc/runs/rc.csv
 } -result {}
 
 test figures-5.4 {a row of the specification without a figure is found} -body {

@@ -12,7 +12,7 @@ make test       # the project's tests
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 35 min 30 s on 23 December 2026 (commit 9103860): about 3 min of tests, 22 min for the benches of the sign-off run (40 mismatch samples, three minimum-supply sweeps and twelve stress runs on the netlist extracted with wire resistance take most of it) and 9 min for the planted faults. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 50 min 51 s on 23 December 2026 (commit e38f4f7): about 6 min of tests, 32 min for the benches of the sign-off run and 13 min for the planted faults. Of the benches, the three minimum-supply sweeps take about 27 min of ngspice time, the twelve stress runs 19 min and the 40 mismatch samples 12 min, on the netlist extracted with wire resistance. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
@@ -24,7 +24,7 @@ The folders follow the flow from schematic to sign-off.
 |---|---|
 | `xschem/` | schematic and symbol of `zd_driver` |
 | `layout/` | Magic Tcl layout generator |
-| `benches/` | ngspice testbenches that signoff runs over the corners, and the cycle fragment that they read in |
+| `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, and the drawn well sizes that the layout script writes |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
 | `doc/` | datasheet, design review, and the generators of the datasheet tables |
