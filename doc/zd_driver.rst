@@ -29,8 +29,9 @@ first cell missed the yield row after extraction, because MRN (1 um) did not
 finish resetting XN in the low phase at 0.3 V, and its p-well, tied to XP,
 was forward-biased against its sources whenever XP rose above VSS. MRN is
 now 3 um wide, CN and CP are about 2 pF each, MIN is 3 um wide, and the
-p-well is switched. Every table below gives the first cell's figures beside
-the second's.
+p-well is switched. The tables of devices, layout figures and rows give the
+first cell's figures beside the second's, and the text names the first
+cell's figure where a printed figure moved.
 
 2. Ports
 ========
@@ -93,7 +94,10 @@ kit's extraction deck gives neither the PW to deep n-well junction nor the
 XN n-well to substrate junction, so the layout script writes the drawn area
 and perimeter of both wells to ``benches/wells.inc``, and the stress bench
 adds them as kit well diodes (Section 5.7). Signoff rebuilds the file from
-the layout and compares it with the committed copy.
+the layout and compares it with the committed copy. The area and perimeter
+of both wells measured once with KLayout in the GDS of commit 1eaaea4
+(n-well piece of XN, and deep n-well less n-well for PW) equal those of the
+file to the last digit.
 
 The layout figures of the sign-off run of 23 December 2026 (signoff 1.6c,
 ``.ci/run`` on a clean clone of commit e38f4f7, the sources of this cell and
@@ -112,7 +116,10 @@ extracted wiring            339.9 fF, 962 resistors      214.7 fF, 760 resistors
 
 The area row (stretch, at most 20000 um2) is met. The MIM pair sets the
 width and most of the height, as the second round of the review expected
-(about 4200 um2).
+(about 4200 um2). Of the extracted wiring capacitance, about 100 fF
+lies on each boost node (XN 100.8 fF, XP 99.8 fF, about 60 fF each in the
+first cell), 11.1 fF on INB, 9.4 fF on GN and 17.7 fF on PW, counted as the
+sum of the capacitors that touch each net.
 
 5. Figures
 ==========

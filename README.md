@@ -12,7 +12,7 @@ make test       # the project's tests
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 50 min 51 s on 23 December 2026 (commit e38f4f7): about 6 min of tests, 32 min for the benches of the sign-off run and 13 min for the planted faults. Of the benches, the three minimum-supply sweeps take about 27 min of ngspice time, the twelve stress runs 19 min and the 40 mismatch samples 12 min, on the netlist extracted with wire resistance. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 53 min 21 s on 23 December 2026 (commit 1eaaea4, 50 min 51 s on e38f4f7): about 6 min of tests, 34 min for the benches of the sign-off run and 13 min for the planted faults. Of the benches, the three minimum-supply sweeps take about 27 min of ngspice time, the twelve stress runs 19 min and the 40 mismatch samples 12 min, on the netlist extracted with wire resistance. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
