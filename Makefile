@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST  := build/xschem/zd_driver.spice
 GDS      := build/gds/zd_driver.gds
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout char size agreement signoff test clean
 
 all: netlist layout
 
@@ -35,12 +35,29 @@ $(GDS): layout/zd_driver.tcl
 	@test -s $@
 
 # ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+# MUP is drawn at 0.5 um, so the pfet is characterised at that length too.
+char:
+	bin/zarin char nfet_01v8_lvt pfet_01v8_lvt -l 0.35
+	bin/zarin char pfet_01v8_lvt -l 0.5
+
+# ----------------------------------------------------------------------------
+# Sizing and its agreement with ngspice
+# ----------------------------------------------------------------------------
+size: char
+	bin/zarin size driver -vdd 0.4 -cload 10p -fclk 160k -o build/zd_driver.params
+
+agreement: char
+	bin/zarin agreement
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 signoff: all
 	signoff run signoff/driver.toml
 
-test: netlist
+test: netlist char
 	tclsh tests/all.tcl
 
 clean:

@@ -95,14 +95,24 @@ list under which it stays open.
      - medium
      - Identity headers, errors naming the ``zarin char`` command, ``m`` is
        milli, unknown kits refused.
-     - The tool is not built yet, see ``zarin:char`` and ``zarin:size``.
+     - ``size-1.1`` to ``size-2.8`` (suffixes in either case, ``m`` as
+       milli, a bare ``F`` as femto, trailing and garbled text),
+       ``size-3.1`` to ``size-3.8`` (supplies just outside 0.3 V to 0.6 V,
+       missing and unknown options, ``nokit``, a missing table that names
+       the ``zarin char`` command and leaves no params file), ``char-1.1``
+       to ``char-2.9`` (missing, garbled and mismatched tables) and
+       ``char-5.1`` to ``char-5.7`` (kit, device, ``-l`` and ``-j``).
    * - 9
      - The planted Cgg fault moves the worse delay at tt 27 C, 0.4 V and
        10 pF by only 9 %, inside the 25 % window.
      - high
      - Both edges are compared apart, and a 0.3 V point joins the 2, 10 and
        40 pF points.
-     - Not built yet, see ``zarin:agreement`` and ``zarin:cgg-fault``.
+     - The ``no_cgg`` entry of ``signoff/driver.toml`` runs ``make
+       agreement`` on a copy patched by ``tests/faults/no_cgg.patch``. Its
+       catch and the clean comparison are tabulated in Section 4 of the
+       sizing notes, and ``agreement-2.1`` to ``agreement-2.8`` test how a
+       miss is judged against the pending list.
    * - 10
      - The gain, energy and leakage rows were held at tt 27 C only, although
        the specification names the typical process at every temperature.
@@ -117,9 +127,10 @@ list under which it stays open.
        the high phase, and a slow requested clock is never checked.
      - high
      - The hold of XN and XP for half a period of the requested clock at
-       ff 85 C is a constraint of the search (sizing rules, Section 3).
-     - The tool is not built yet, see ``zarin:size``. The droop shows today
-       on the drawn design, see ``hold-1.1``.
+       ff 85 C is a constraint of the search (sizing notes, Section 2.4).
+     - The hold rows of every ``zarin size driver`` table, ``size-7.1``
+       (a request at 20 kHz) and the droop of the drawn design in
+       ``hold-1.1``.
    * - 12
      - A restart test that stops the clock only low misses the stop high.
        Held high, XN drains towards VDD, and the next falling edge of IN

@@ -148,7 +148,7 @@ proc figures::read_limits {path} {
         set value [toml_value $place $text]
 
         # corner keys
-        if {$table eq "corner" && $key in {name process temp}} {
+        if {$table eq "corner" && $key in {name process temp vdd}} {
             set entry [lindex $corners end]
             dict set entry $key [expect $place $key $value {string number}]
             lset corners end $entry
@@ -169,6 +169,9 @@ proc figures::read_limits {path} {
                 }
                 corners {
                     dict set entry corners [expect $place $key $value array]
+                }
+                at {
+                    dict set entry at [expect $place $key $value table]
                 }
             }
             lset specs end $entry
@@ -230,7 +233,13 @@ proc figures::read_limits {path} {
         fail $path "has no \[\[spec\]\] entry"
     }
 
-    return [dict create path $path corners $names labels $labels rows $rows]
+    set supplies {}
+    foreach corner $corners {
+        if {[dict exists $corner vdd]} {
+            dict set supplies [dict get $corner name] [dict get $corner vdd]
+        }
+    }
+    return [dict create path $path corners $names labels $labels rows $rows supplies $supplies]
 }
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,10 @@
+# ============================================================================
+# pkgIndex.tcl -- package index of the zarin sizing tool
+# ============================================================================
+
+package ifneeded zarin 0.1 [list apply {{folder} {
+    foreach name {units kit ngspice char size agreement} {
+        uplevel #0 [list source [file join $folder $name.tcl]]
+    }
+    package provide zarin 0.1
+}} $dir]
