@@ -113,17 +113,17 @@ test agreement-2.8 {a missing pending list fails} -body {
 # ----------------------------------------------------------------------------
 
 test agreement-3.1 {a run log without the energy figure fails} -body {
-    set folder [agreetest::run_with agreement_no_energy.log]
+    set folder [agreetest::run_with agreement_no_energy.txt]
     agreetest::refusal {zarin::agreement::compare {10p {fall 1e-8 rise 1e-8 energy 1e-12}} [list $folder]}
 } -match glob -result {figure energy_pj is missing from *}
 
 test agreement-3.2 {a garbled figure in a run log fails} -body {
-    set folder [agreetest::run_with agreement_garbled.log]
+    set folder [agreetest::run_with agreement_garbled.txt]
     agreetest::refusal {zarin::agreement::compare {10p {fall 1e-8 rise 1e-8 energy 1e-12}} [list $folder]}
 } -match glob -result {figure rise_ns is not a number in *}
 
 test agreement-3.3 {ratios are predicted over simulated, in the bench's units} -body {
-    set folder [agreetest::run_with agreement_ratios.log]
+    set folder [agreetest::run_with agreement_ratios.txt]
     set rows [zarin::agreement::compare {10p {fall 1.2e-8 rise 1.0e-8 energy 3e-12}} [list $folder]]
     lmap row $rows {format %.3f [dict get $row ratio]}
 } -result {1.200 0.500 1.500}

@@ -236,20 +236,24 @@ proc zarin::size::mean {command from to {steps 6}} {
 # The islands are XN with GN while IN is high and XP with GP while IN is low.
 # Each edge of IN moves an island by VDD CB / (CB + Cgg + Cpar), and the gate
 # starts from the opposite rail, so the gate sees twice that step less what
-# the reset left undone. The boost nodes are followed from edge to edge until
-# the levels repeat. The droop of each held island is integrated over the
-# half period from the off currents, and each reset from the on current of
-# its reset device.
+# the reset left undone. The boost nodes are followed from edge to edge
+# through the six cycles that every bench runs from the zero state, and the
+# figures are those of the sixth, as the benches measure it. At 0.3 V the
+# boost nodes have not settled by then. The droop of each held island is
+# integrated over the half period from the off currents, and each reset
+# from the on current of its reset device.
 
 namespace eval zarin::size {
     variable edge    5e-9
-    variable cycles  12
-    variable steps   24
+    variable cycles  6
+    variable lead    0.5e-6
+    variable steps   16
 }
 
 proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} {
     variable edge
     variable cycles
+    variable lead
     variable steps
     set half [expr {0.5 / $fclk}]
     set c [list $context $design]
@@ -265,11 +269,16 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     # INB while IN is low, where MIN (gate XN near VDD) fights MIP
     set inb_high [balance {*}$c $vdd $vdd $shifts]
 
-    set xn0 $vdd
+    # From the zero state of the benches, IN is held low for their first
+    # 0.5 us, in which MRN charges XN from VSS while XP and GP rest at VSS.
+    lassign [integrate [list zarin::size::reset_n {*}$c $vdd [expr {$cb + $cxn}] $shifts] \
+        0.0 $lead 0.0 $vdd] xn0
     set xp0 0.0
     set level_n $vdd
     set level_p $vdd
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+    set held_p $vdd
+    for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
+        set xn_start $xn0
 
         # rising edge, NMOS island with Cgg at the boosted bias
         for {set pass 0} {$pass < 4} {incr pass} {
@@ -284,10 +293,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
 
         # rising edge, PMOS island kicked up, then MRP resets XP to VSS
         set total_p [expr {$cb + $cxp + $cgp + [gate {*}$c MP 0 $level_p $vdd]}]
-        set gp_held [expr {$vdd - $level_p}]
-        if {[info exists held_p]} {
-            set gp_held [expr {$vdd - $held_p}]
-        }
+        set gp_held [expr {$vdd - $held_p}]
         set xp_high [expr {$gp_held + $vdd * $cb / $total_p}]
         set bounds [expr {$xp_high >= 0 ? [list 0 $xp_high] : [list $xp_high 0]}]
         lassign [integrate [list zarin::size::reset_p {*}$c $vdd [expr {$cb + $cxp}] $shifts] \
@@ -297,7 +303,6 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         set xn_low [expr {$held_n - $vdd * $cb / $total_n}]
         lassign [integrate [list zarin::size::reset_n {*}$c $vdd [expr {$cb + $cxn}] $shifts] \
             $xn_low $half $xn_low $vdd] xn
-        set last_xn0 $xn0
         set xn0 $xn
 
         # falling edge, PMOS island with Cgg at the boosted bias
@@ -313,9 +318,6 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
             $start $half $start $vdd] island droop_p
         set held_p [expr {$vdd - $island}]
 
-        if {abs($xn0 - $last_xn0) < 1e-5 && $cycle > 2} {
-            break
-        }
     }
 
     # Each edge of IN is followed through its ramp until OUT crosses VDD/2.
@@ -329,13 +331,13 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set cgn_all [expr {$cmn + $cgn}]
     set cxp_all [expr {$cb + $cxp}]
     set cgp_all [expr {$cmp + $cgp}]
-    set step_n [expr {($level_n * ($cxn_all + $cgn_all) - $xn0 * $cxn_all) / ($vdd * $cxn_all)}]
+    set step_n [expr {($level_n * ($cxn_all + $cgn_all) - $xn_start * $cxn_all) / ($vdd * $cxn_all)}]
     set step_p [expr {(($vdd - $level_p) * ($cxp_all + $cgp_all) - $xp0 * $cxp_all - $vdd * $cgp_all)
                       / (-$vdd * $cxp_all)}]
     # INB's load on each edge, with the drive range that each gate on it
     # sweeps and the Miller share of the transfer switch whose other side
     # swings the other way (GN while IN rises, GP while it falls)
-    set xn_kick [expr {$xn0 + $vdd * $cb / $cxn_all}]
+    set xn_kick [expr {$xn_start + $vdd * $cb / $cxn_all}]
     set xn_low [expr {$held_n - $vdd * $cb / $total_n}]
     set xp_kick [expr {$xp0 - $vdd * $cb / $cxp_all}]
     set fixed [expr {[diffusion {*}$c MIN drain [expr {$vdd / 2}]] + [diffusion {*}$c MIP drain [expr {$vdd / 2}]]
@@ -350,8 +352,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         inb.rise $cinb_fall inb.fall $cinb_rise \
         rise [list [expr {$step_n * $vdd}] [expr {$vdd * $cb / $cxp_all}]] \
         fall [list [expr {$vdd * $cb / $cxn_all}] [expr {$step_p * $vdd}]]]
-    set nodes [dict create xn $xn0 gn 0.0 inb $inb_high xp [expr {$vdd - $held_p}] \
-        gp [expr {$vdd - $held_p}] out $vdd]
+    set nodes [dict create xn $xn_start gn 0.0 inb $inb_high xp $gp_held gp $gp_held out $vdd]
     lassign [ramp {*}$c $vdd $cload $caps $nodes rise $half $shifts] t_edge t_inb_fall t_out_fall charge nodes
     set fall [expr {$t_edge - $edge / 2}]
     set gp_start [expr {min($vdd, [dict get $nodes gp])}]
@@ -434,7 +435,7 @@ proc zarin::size::share {vdd deficit cb cgg cpar} {
 # Boost nodes between edges
 # ----------------------------------------------------------------------------
 # Each rate returns the slope of the node and the power lost in the devices.
-# The step is cut where the node would move more than 10 mV, and the node
+# The step is cut where the node would move more than 20 mV, and the node
 # never passes the level that it drifts to.
 
 proc zarin::size::integrate {rate value duration low high} {
@@ -445,8 +446,8 @@ proc zarin::size::integrate {rate value duration low high} {
     for {set count 0} {$count < 4000 && $time < $duration * (1 - 1e-9)} {incr count} {
         lassign [{*}$rate $value] slope power
         set dt [expr {min($step, $duration - $time)}]
-        if {abs($slope) * $dt > 0.01} {
-            set dt [expr {0.01 / abs($slope)}]
+        if {abs($slope) * $dt > 0.02} {
+            set dt [expr {0.02 / abs($slope)}]
         }
         set value [expr {min($high, max($low, $value + $slope * $dt))}]
         set energy [expr {$energy + $power * $dt}]

@@ -1,6 +1,6 @@
 # zarin-drive
 
-zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The schematic is drawn in xschem, the layout is drawn by a Magic Tcl script with the kit's device generators, and both are built from source and judged by `signoff`.
+zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The schematic is drawn in xschem, the layout is drawn by a Magic Tcl script with the kit's device generators, and both are built from source and judged by `signoff`. The sizing tool, `bin/zarin`, characterises the kit's devices, sizes the driver for a requested supply, load and clock, and proves its model against ngspice, as the document "zarin size driver, sizing model" describes.
 
 ## 1. Set-up
 
@@ -8,9 +8,13 @@ The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, an
 
 ```
 make signoff    # netlist and layout of the committed driver from source, then signoff run signoff/driver.toml
-make test       # the project's tests
+make test       # device tables, then the project's tests
+make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
+make agreement  # zarin agreement, the sized drivers against ngspice, build/agreement.txt
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
+
+The tool's commands are `bin/zarin char`, `bin/zarin size driver` and `bin/zarin agreement`, and `bin/zarin help` gives their usage.
 
 On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 53 min 21 s on 23 December 2026 (commit 1eaaea4, 50 min 51 s on e38f4f7): about 6 min of tests, 34 min for the benches of the sign-off run and 13 min for the planted faults. Of the benches, the three minimum-supply sweeps take about 27 min of ngspice time, the twelve stress runs 19 min and the 40 mismatch samples 12 min, on the netlist extracted with wire resistance. CI allows 60 min.
 
@@ -29,4 +33,5 @@ The folders follow the flow from schematic to sign-off.
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
 | `doc/` | datasheet, design review, and the generators of the datasheet tables |
 | `doc/tables/`, `doc/runs/` | tables written by `make tables` from a sign-off run, and the values that they read |
+| `bin/zarin`, `lib/zarin/` | the sizing tool and its Tcl package (units, kit, ngspice, char, size, agreement) |
 | `.ci/run` | CI: installs, tests, builds and signs off |
