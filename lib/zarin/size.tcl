@@ -219,16 +219,6 @@ proc zarin::size::mim {context side} {
     return [expr {[dict get $context ca] * $side * $side + [dict get $context cp] * 4.0 * $side}]
 }
 
-# mean of a current over a range of one argument, by the trapezoid rule
-proc zarin::size::mean {command from to {steps 6}} {
-    set sum 0.0
-    for {set k 0} {$k <= $steps} {incr k} {
-        set value [expr {$from + ($to - $from) * $k / double($steps)}]
-        set weight [expr {($k == 0 || $k == $steps) ? 0.5 : 1.0}]
-        set sum [expr {$sum + $weight * [{*}$command $value]}]
-    }
-    return [expr {$sum / $steps}]
-}
 
 # ----------------------------------------------------------------------------
 # One corner of the driver
