@@ -7,6 +7,7 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require zarin
+source [file join $root doc figures.tcl]
 
 namespace eval sizing {
     variable usage "usage: tclsh doc/sizing.tcl -run TEXT -values VALUES.csv -params FILE -params-run TEXT \[-tables FOLDER\]"
@@ -39,28 +40,6 @@ proc sizing::values {path row} {
     return $found
 }
 
-proc sizing::table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    lappend lines [join [lmap cell $header width $widths {format %-${width}s $cell}] "  "]
-    lappend lines $rule
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-${width}s $cell}] "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]\n
-}
 
 # ----------------------------------------------------------------------------
 # Tables
@@ -103,7 +82,7 @@ proc sizing::main {arguments} {
     }
     lappend rows [list "CN, CP side" "[dict get $drawn cb_side_um] um" 1 "[dict get $tool cb_side_um] um" 1]
     append text "Sizes of the drawn driver and of the tool's sizing for 10 pF, 0.4 V and 160 kHz (W / L in um).\n\n"
-    append text [table {device drawn nf tool nf} $rows] \n
+    append text [figures::simple_table {device drawn nf tool nf} $rows] \n
 
     # drawn driver against the model at every corner of the delay row
     set rows {}
@@ -129,7 +108,7 @@ proc sizing::main {arguments} {
     append text "The drawn driver's sign-off figures (extracted with wire resistance) against the model's\
                  predictions for the same sizes at 0.4 V, 10 pF and 160 kHz, and the model's delay for\
                  the tool's own sizing (ns, V and pJ).\n\n"
-    append text [table {corner "delay, sign-off" "delay, model" ratio "GN, sign-off" "GN, model"
+    append text [figures::simple_table {corner "delay, sign-off" "delay, model" ratio "GN, sign-off" "GN, model"
         "GP, sign-off" "GP, model" "energy, sign-off" "energy, model" "delay, tool sizing"} $rows]
     return $text
 }

@@ -2,6 +2,9 @@
 # harness.tcl -- run a bench on a cell netlist with ngspice
 # ============================================================================
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zarin
+
 namespace eval harness {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable output {}
@@ -14,14 +17,8 @@ namespace eval harness {
     }
     variable runs_folder build/tests/run[pid]
 
-    # same settings as the signoff runs
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
+    # same settings as the signoff runs, kept in the tool's ngspice module
+    variable spiceinit $::zarin::ngspice::spiceinit
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -134,7 +131,7 @@ proc harness::resolve_includes {text folder} {
 # yield row.
 
 proc harness::run {cell args} {
-    variable spiceinit
+    variable spiceinit $::zarin::ngspice::spiceinit
     variable runs
     variable output
     variable runs_folder
