@@ -110,7 +110,7 @@ mirrors it with MTN, GN and MDN.
 The load of INB is counted for each edge apart. Each gate on INB is averaged
 over the drive range that it sweeps, and the transfer switch whose far side
 swings against INB (MTN while GN rises, MTP while GP falls) adds half its
-gate again per volt of that swing. The delay is the time from IN at VDD/2 to
+gate capacitance again, scaled by that swing over VDD. The delay is the time from IN at VDD/2 to
 OUT at VDD/2.
 
 2.4 Energy
@@ -181,10 +181,11 @@ MTN, MDN     0.25 and 0.3 of MN                                5 and 6 um at MN 
 MTP, MUP     0.125 and 0.1 of MP, MUP at L = 0.5 um            5 and 4 um at MP 40 um
 MRP          0.5 of MP                                         20 um
 MRN          3 um times the area of CN over 31.4 um squared    3 um
-MIP, MIN     0.28 of INB's gate width, and half of that        6 and 3 um
+MIP, MIN     0.28 of the gate width on INB, and half of that   6 and 3 um
 MBX, MBS     2 um                                              2 um
 ===========  ================================================  =========================
 
+MUP counts in the gate width on INB by its area, as 0.5/0.35 of its width.
 MRN follows the area of CN, so that the reset and the droop of XN keep their
 rates. CN and CP are equal squares from 6 um to 65 um on a side, tried on a
 coarse grid and then beside the best one. For each square, MN and MP are
@@ -205,8 +206,8 @@ sized driver as a subcircuit of kit devices, simulates it at tt 27 C with
 ``benches/tran.spice``, and compares the predicted fall, rise and energy
 with the bench's, each within 25 %. A miss must stand in the pending list
 as ``zarin:agreement:CASE:FIGURE`` with its figures, and a listed row that
-agrees again is an error too. The table below is the one written by the CI
-run named in its header.
+agrees again is an error too. The table below was written by ``.ci/run``
+on a clean clone of commit 42e24fe (23 December 2026, 2 cores).
 
 .. literalinclude:: runs/agreement.txt
 

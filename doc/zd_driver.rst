@@ -129,7 +129,10 @@ which simulates the netlist extracted with wire resistance
 (``parasitics = "rc"``). Slow corners use the low MIM corner and fast corners
 the high one. The tables are written by ``make tables`` with
 ``doc/figures.tcl`` and ``doc/printed.tcl`` from that run, and must not be
-edited by hand.
+edited by hand. They were written again from the sign-off run of commit
+42e24fe (``.ci/run`` on a clean clone, 2 cores), whose runs solve with KLU
+in place of the default sparse solver, and whose values table equals that
+of commit e38f4f7 figure for figure.
 
 5.1 Specification
 -----------------

@@ -16,7 +16,7 @@ make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-of
 
 The tool's commands are `bin/zarin char`, `bin/zarin size driver` and `bin/zarin agreement`, and `bin/zarin help` gives their usage.
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 53 min 21 s on 23 December 2026 (commit 1eaaea4, 50 min 51 s on e38f4f7): about 6 min of tests, 34 min for the benches of the sign-off run and 13 min for the planted faults. Of the benches, the three minimum-supply sweeps take about 27 min of ngspice time, the twelve stress runs 19 min and the 40 mismatch samples 12 min, on the netlist extracted with wire resistance. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 36 min 28 s on 23 December 2026 (commit 42e24fe). Of that, signoff gave 1001 s to the benches of the sign-off run and 498 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
