@@ -241,7 +241,7 @@ The model works on the schematic. The drawn driver's sign-off figures come
 from the netlist extracted with wire resistance, whose wiring adds about
 100 fF on each boost node and 11 fF on INB. At ss -20 C the extracted rise
 is 89.0 ns against 65.7 ns on the schematic (``signoff sim --schematic``
-of the same sources), and the model gives 66.6 ns for the schematic. The
+of the same sources), and the model gives 66.5 ns for the schematic. The
 20 % margin of the delay check therefore covers the model's error on the
 schematic but not the wiring of a layout, and a tool-sized driver must be
 drawn and signed off before its delay counts.
