@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST  := build/xschem/zd_driver.spice
 GDS      := build/gds/zd_driver.gds
 
-.PHONY: all netlist layout char size agreement signoff test clean
+.PHONY: all netlist layout char size agreement sized-check signoff test clean
 
 all: netlist layout
 
@@ -50,6 +50,27 @@ size: char
 
 agreement: char
 	bin/zarin agreement
+
+# ----------------------------------------------------------------------------
+# Tool sizing on the schematic
+# ----------------------------------------------------------------------------
+# The sized driver stands in for the schematic netlist in a copy of the
+# sign-off set-up, and zarin sized-check judges the binding rows of that run.
+# signoff sim exits 1 on a missed row, which is left to the judge, and 2
+# when it cannot run, which fails here.
+PARAMS     ?= build/zd_driver.params
+SIZED      := build/sized-check
+SIZED_JOBS ?= 2
+
+sized-check:
+	rm -rf $(SIZED)
+	mkdir -p $(SIZED)/signoff $(SIZED)/build/xschem
+	cp signoff/*.toml signoff/pending $(SIZED)/signoff/
+	cp -r benches $(SIZED)/
+	bin/zarin netlist driver -params $(PARAMS) -o $(SIZED)/build/xschem/zd_driver.spice
+	cd $(SIZED) && { signoff sim signoff/driver.toml tran ratio mc stress hold --schematic \
+	  -j $(SIZED_JOBS) --out build/signoff/driver; test $$? -le 1; }
+	bin/zarin sized-check -values $(SIZED)/build/signoff/driver/spec/values.csv -o $(SIZED)/table.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

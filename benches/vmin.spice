@@ -21,18 +21,39 @@ xdut in out vdd 0 zd_driver
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Sweep down from 0.6 V
+* Bisection from 0.2 V to 0.6 V
 * ----------------------------------------------------------------------------
-* Each step restarts from the zero state with the new supply, so the sixth
+* Supplies are counted in 10 mV steps. hi is the lowest passing step and lo
+* the highest failing one. They start one step outside the range, so 0.6 V
+* and then 0.2 V are simulated first, and halving then keeps a simulated
+* supply on each side. Inside the range the run ends with the minimum and
+* the step below it both simulated, after at most 8 transients.
+*
+* Bisection assumes that pass and fail are monotonic in VDD. The earlier
+* downward sweep stopped at its first failure and did not need that, so a
+* cell that fails in a window above a passing supply can give another figure.
+*
+* Each run restarts from the zero state with its own supply, so the sixth
 * cycle is judged as in the tran bench. Vectors belong to the plot of one
-* run, so the sweep state is kept in control variables and each plot is
-* destroyed once it is read. The sweep ends at the first supply that fails.
-set steps = 36
-set step = 0
-set passing = 0.61
-set failed = 0
-while $step < $steps
-  let volts = 0.6 - 0.01*$step
+* run, so the search state is kept in control variables and each plot is
+* destroyed once it is read.
+set top    = 60
+set bottom = 20
+set hi     = 61
+set lo     = 19
+let gap    = $hi - $lo
+while gap > 1
+  if $hi > $top
+    set index = $top
+  else
+    if $lo < $bottom
+      set index = $bottom
+    else
+      let middle = floor(($lo + $hi)/2)
+      set index = "$&middle"
+    end
+  end
+  let volts = $index/100
   set volts = "$&volts"
   alterparam vdd = $volts
   reset
@@ -59,26 +80,25 @@ while $step < $steps
   echo "step $volts V: delay $&delay_ns ns, swing $&swing_pct %, pass $&pass"
 
   if pass > 0
-    set passing = $volts
-    let next = $step + 1
-    set step = "$&next"
+    set hi = $index
   else
-    set failed = $volts
-    set step = $steps
+    set lo = $index
   end
   destroy all
+  let gap = $hi - $lo
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* No passing supply gives one step above the sweep, 0.61 V.
-let vdd_min_v = $passing
+* A fail at 0.6 V gives one step above the range, 0.61 V.
+let vdd_min_v = $hi/100
 echo "vdd_min_v = $&vdd_min_v"
-if $failed > 0
-  echo "first failing supply $failed V"
+if $lo < $bottom
+  echo "no failing supply down to the 0.2 V floor"
 else
-  echo "no failing supply down to the sweep floor"
+  let failing = $lo/100
+  echo "highest failing supply $&failing V"
 end
 .endc
 .end

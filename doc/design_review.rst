@@ -9,7 +9,12 @@ The plan of the driver was reviewed before any design work, and the cases
 below came out of that review, of a second reading of the plan, and of the
 review of the first drawn cell with a mutant draw of its benches. Rows 16 to
 18 are the findings of the second round, which reviewed the second design
-cycle before it was drawn. Each row
+cycle before it was drawn. Rows 19 to 22 are the findings of the third
+round, the measurements of the second cell and of the tool, and rows 23 to
+29 come from the review of the change to the sizing model. That review was
+given the description of the change before it was built into the tool, and
+the change was built while the review ran, so rows 23 and 24 describe what
+the built model does and rows 25 to 29 stay open as they say. Each row
 names the case that fails, its severity, the fix and the test or run that
 covers it. A finding whose part is not built yet names the row of the pending
 list under which it stays open.
@@ -213,6 +218,114 @@ list under which it stays open.
      - The sign-off run of the second cell, and the MIN comparison of 40 and
        200 mismatch samples at 1.5 um, 2 um and 3 um (datasheet,
        Section 5.4).
+
+   * - 19
+     - The model errs at the corners that choose the sizes. The sizing of
+       adb1187 for 10 pF, 0.4 V and 160 kHz falls in 612 ns at ss 27 C and
+       0.3 V on its schematic against the model's 295 ns, passes 16 of 40
+       mismatch samples, and the printed delay at ss -20 C is 1.28 to 1.56
+       times the bench's (third round, row 14).
+     - high
+     - The ID of each device is scaled by the current of its own finger
+       width, the low phase follows GN as MDN empties it and MRN resets XN
+       only as GN falls, GN and GP carry their residue to the next edge,
+       and the agreement compares each case at four corners. The tool's
+       sizing is simulated on its schematic by ``make sized-check``.
+     - ``make agreement`` (Section 4 of the sizing notes), ``make
+       sized-check``, ``char-8.1`` to ``char-8.5``. Open misses stand
+       under ``zarin:agreement:*``.
+   * - 20
+     - The hold check passes drivers that lose their level at ff 85 C. The
+       10 pF sizing of adb1187 gives a swing of 94.96 % against the row's
+       95 %, with 0.100 V of hold to spare in the model (third round,
+       row 15).
+     - high
+     - With the width ratio the model leaves that sizing -0.014 V of hold,
+       so it is refused, and the agreement compares the swing at ff 85 C
+       as a side of the row.
+     - ``agreement-1.3`` to ``agreement-1.7``, ``agreement-2.10`` and the
+       swing rows of ``make agreement``.
+   * - 21
+     - Every check runs at the supply of its row, so a 0.35 V sizing is
+       checked for delay at 0.4 V only, and its rise at ss -20 C and
+       0.35 V is 522 ns (third round, row 16).
+     - medium
+     - Each check also runs at the requested supply. Below 0.4 V the delay
+       check takes the yield row's 500 ns at the typical corners and the
+       yield corner, and the printed table names the supply of each line.
+     - ``size-12.1`` to ``size-12.4``, and the case ``20p_0.35v`` of
+       ``make agreement``.
+   * - 22
+     - Tool inputs. ``-o`` naming a folder exits 0 and leaves a temporary
+       file, ``-cload 10`` is read as 10 F and refused after 37 s, and the
+       default table folder follows the current folder (third round,
+       row 21).
+     - low
+     - ``-o`` is checked before the search, ``-cload`` (100 fF to 1 nF) and
+       ``-fclk`` (1 kHz to 10 MHz) are refused at once outside their
+       range, and the tables default to the project's ``build/char``.
+     - ``size-8.1`` to ``size-10.2``.
+   * - 23
+     - The review of the model change found that GN's level after the
+       falling edge decides the yield-corner fall. INB is pulled below VSS
+       while IN falls, so MTN stays on and GN follows XN, and a start that
+       is 60 mV off moves the fall sixfold.
+     - high
+     - INB is taken below VSS by the charge that the kicked channel of MTN
+       and the gate-drain overlaps of MIN and MIP couple into it, and GN
+       follows XN through MTN until INB has risen. The Miller step of MN is
+       added for OUT rising.
+     - The yield rows of ``make agreement`` (fall within 25 % for 10 pF,
+       40 pF and 20 pF).
+   * - 24
+     - The wiring of a drawn cell makes the model miss the schematic bench
+       by far more than 25 % (review of the model change).
+     - high
+     - The wiring is used in the checks of the sizing only. The agreement
+       compares the model without wiring against the schematic, and the
+       wiring is checked against the extracted drawn driver.
+     - ``make agreement``, and the drawn driver at ss -20 C (89.1 ns against
+       89.0 ns, Section 5 of the sizing notes).
+   * - 25
+     - MRN carries charge back from XN to VDD for a few nanoseconds at the
+       rising edge, about 5 mV of boost at 0.3 V, and at 0.3 V the loss
+       adds up over the cycles (review of the model change).
+     - medium
+     - Not built. The yield-corner falls agree within 25 %.
+     - Open, named in Section 7 of the sizing notes.
+   * - 26
+     - The width ratio is read at the finger width, while ngspice takes the
+       model bin of a multi-finger device from its total width. MP at
+       23.7 um in five fingers carries 0.79 to 0.91 of the 5 um current
+       per micron at ss 27 C, where the table gives 1.04 to 1.18 (review of
+       the model change).
+     - medium
+     - Not built.
+     - ``zarin:agreement:40p:yield:rise`` and the other yield-corner rises.
+   * - 27
+     - The checks below 0.4 V refuse every 0.3 V request at ss -20 C, a
+       corner at which no row of the specification is set, and the refusal
+       names the width cap instead of the corner (review of the model
+       change).
+     - medium
+     - Below 0.4 V the delay check takes only the typical corners and the
+       yield corner. The refusal that names the width cap is still open.
+     - ``size-12.2``, ``zarin:agreement:10p_0.3v:all:all``.
+   * - 28
+     - Model bins end inside the width grid, so the pfet ratio drops from
+       1.590 at 0.55 um to 1.425 at 0.56 um at VSG 0.3 V (review of the
+       model change).
+     - low
+     - Not built. No device of the sized drivers has a finger between
+       0.55 um and 0.7 um.
+     - Open, named in Section 7 of the sizing notes.
+   * - 29
+     - The off-state width ratio depends on the drain bias (0.88 to 1.46
+       for a 1.25 um nfet between 0.05 V and 0.4 V), and only the 0.2 V
+       ratio is used (review of the model change).
+     - low
+     - Not built. The review found no figure that it decides.
+     - Open, named in Section 7 of the sizing notes.
 
 2. Hazards added
 ================

@@ -3,326 +3,24 @@
 # ============================================================================
 
 package require Tcl 8.6
-package require csv
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zarin
 
 namespace eval figures {
-    variable usage   "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
-                      \[-against OTHER.csv -against-run TEXT\]\
-                      \[-first FIRST.csv -first-run TEXT\]"
-    variable numeric {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable sizes   {area_um2 width_um height_um}
-    variable columns {row where value unit netlist}
-    variable moved   0.01
+    variable usage "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
+                    \[-against OTHER.csv -against-run TEXT\]\
+                    \[-first FIRST.csv -first-run TEXT\]"
+    variable moved 0.01
 }
 
 # ----------------------------------------------------------------------------
-# Errors and files
+# Errors
 # ----------------------------------------------------------------------------
+# The options and tables fail with FIGURES, the shared reader of limits and
+# values with ZARIN, and both are printed as a message.
 
 proc figures::fail {place message} {
     return -code error -errorcode FIGURES "$place: $message"
-}
-
-proc figures::read_text {path} {
-    if {[catch {open $path r} channel options]} {
-        fail $path "cannot be read, [lindex [dict get $options -errorcode] end]"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Lines are split here so CRLF files (as Python's csv module writes them)
-# read the same as LF files.
-proc figures::lines {text} {
-    set lines [split [string map [list \r\n \n] $text] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    return $lines
-}
-
-# ----------------------------------------------------------------------------
-# Limits file
-# ----------------------------------------------------------------------------
-
-# A value is returned as a pair of its kind and its text.
-proc figures::toml_value {place text} {
-    variable numeric
-    if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $text -> string]} {
-        return [list string $string]
-    }
-    if {[regexp {^\[(.*)\]\s*(#.*)?$} $text -> items]} {
-        set strings [regexp -all -inline {"[^"]*"} $items]
-        if {![regexp {^[\s,]*$} [regsub -all {"[^"]*"} $items ""]]} {
-            fail $place "only an array of strings can be read"
-        }
-        return [list array [lmap item $strings {string range $item 1 end-1}]]
-    }
-    if {[regexp {^\{.*\}\s*(#.*)?$} $text]} {
-        return [list table $text]
-    }
-    if {[string index $text 0] in {[ \{}} {
-        fail $place "an array or inline table must close on the line it opens"
-    }
-    regsub {\s*#.*$} $text "" text
-    if {$text in {true false}} {
-        return [list boolean $text]
-    }
-    if {[regexp $numeric $text]} {
-        return [list number $text]
-    }
-    fail $place "value '$text' cannot be read"
-}
-
-proc figures::lookup {dictionary key} {
-    if {[dict exists $dictionary $key]} {
-        return [dict get $dictionary $key]
-    }
-    return ""
-}
-
-proc figures::expect {place key value kinds} {
-    lassign $value kind text
-    if {$kind ni $kinds} {
-        fail $place "$key must be a [join $kinds { or }], not a $kind"
-    }
-    return $text
-}
-
-# The lines of a configuration with those of its included files ahead of
-# its own, each with its place. Included paths are taken from the project's
-# root, as signoff takes them.
-proc figures::config_lines {path {seen {}}} {
-    if {$path in $seen} {
-        fail $path "includes itself"
-    }
-    set own {}
-    set included {}
-    set table ""
-    set number 0
-    foreach line [lines [read_text $path]] {
-        incr number
-        lappend own [list $path:$number $line]
-        if {[regexp {^\s*\[} $line]} {
-            set table $line
-        } elseif {$table eq "" && [regexp {^\s*include\s*=\s*(.*?)\s*$} $line -> text]} {
-            set other [expect $path:$number include [toml_value $path:$number $text] string]
-            lappend included {*}[config_lines $other [linsert $seen end $path]]
-        }
-    }
-    return [concat $included $own]
-}
-
-proc figures::read_limits {path} {
-    variable sizes
-    set corners {}
-    set specs   {}
-    set table   ""
-    set file    ""
-
-    foreach entry [config_lines $path] {
-        lassign $entry place line
-        if {[regsub {:\d+$} $place ""] ne $file} {
-            set file [regsub {:\d+$} $place ""]
-            set table ""
-        }
-
-        if {[regexp {^\s*(#.*)?$} $line]} {
-            continue
-        }
-        if {[regexp {^\s*\[\[\s*([\w.-]+)\s*\]\]\s*(#.*)?$} $line -> table]} {
-            if {$table eq "corner"} {
-                lappend corners [dict create line $place]
-            } elseif {$table eq "spec"} {
-                lappend specs [dict create line $place stretch false statistic ""]
-            }
-            continue
-        }
-        if {[regexp {^\s*\[\s*([\w.-]+)\s*\]\s*(#.*)?$} $line -> table]} {
-            continue
-        }
-        if {![regexp {^\s*([\w-]+)\s*=\s*(.*?)\s*$} $line -> key text]} {
-            fail $place "cannot be read as a table header or key = value"
-        }
-        set value [toml_value $place $text]
-
-        # corner keys
-        if {$table eq "corner" && $key in {name process temp vdd}} {
-            set entry [lindex $corners end]
-            dict set entry $key [expect $place $key $value {string number}]
-            lset corners end $entry
-        }
-
-        # spec keys
-        if {$table eq "spec"} {
-            set entry [lindex $specs end]
-            switch -- $key {
-                name - figure - unit - statistic {
-                    dict set entry $key [expect $place $key $value string]
-                }
-                min - max {
-                    dict set entry $key [expect $place $key $value number]
-                }
-                stretch {
-                    dict set entry stretch [expect $place $key $value boolean]
-                }
-                corners {
-                    dict set entry corners [expect $place $key $value array]
-                }
-                at {
-                    dict set entry at [expect $place $key $value table]
-                }
-            }
-            lset specs end $entry
-        }
-    }
-
-    # corner names and labels
-    set names {}
-    set labels {}
-    foreach corner $corners {
-        if {![dict exists $corner name]} {
-            fail [dict get $corner line] "corner has no name"
-        }
-        set name [dict get $corner name]
-        if {$name in $names} {
-            fail [dict get $corner line] "corner $name is given twice"
-        }
-        lappend names $name
-        if {[dict exists $corner process] && [dict exists $corner temp]} {
-            lappend labels "[dict get $corner process] [dict get $corner temp]"
-        } else {
-            lappend labels $name
-        }
-    }
-    if {![llength $names]} {
-        fail $path "has no \[\[corner\]\] entry"
-    }
-
-    # Labels such as "tt 27" stand for the names unless two corners differ
-    # only in supply, in which case the names are printed.
-    if {[llength [lsort -unique $labels]] < [llength $labels]} {
-        set labels $names
-    }
-
-    # rows
-    set rows {}
-    foreach spec $specs {
-        set place [dict get $spec line]
-        if {![dict exists $spec name]} {
-            fail $place "spec has no name"
-        }
-        set name [dict get $spec name]
-        if {[dict exists $rows $name]} {
-            fail $place "row $name is given twice"
-        }
-        foreach corner [lookup $spec corners] {
-            if {$corner ni $names} {
-                fail $place "row $name names corner $corner, which is not a \[\[corner\]\] entry"
-            }
-        }
-        set figure [lookup $spec figure]
-        dict set spec size [expr {[lindex [split $figure .] end] in $sizes}]
-        if {![dict exists $spec unit]} {
-            dict set spec unit ""
-        }
-        dict set rows $name $spec
-    }
-    if {![dict size $rows]} {
-        fail $path "has no \[\[spec\]\] entry"
-    }
-
-    set supplies {}
-    foreach corner $corners {
-        if {[dict exists $corner vdd]} {
-            dict set supplies [dict get $corner name] [dict get $corner vdd]
-        }
-    }
-    return [dict create path $path corners $names labels $labels rows $rows supplies $supplies]
-}
-
-# ----------------------------------------------------------------------------
-# Values file
-# ----------------------------------------------------------------------------
-
-# The result holds, for each row and corner, the value's text, its line and
-# its netlist. A size row's value names no corner and is kept under "layout".
-proc figures::read_values {path limits} {
-    variable columns
-    variable numeric
-    set lines [lines [read_text $path]]
-    if {![llength $lines]} {
-        fail $path:1 "is empty, a header line is expected"
-    }
-
-    # header
-    set header [csv::split [lindex $lines 0]]
-    foreach column $columns {
-        set index [lsearch -exact $header $column]
-        if {$index < 0} {
-            fail $path:1 "has no column '$column'"
-        }
-        set at($column) $index
-    }
-
-    set rows    [dict get $limits rows]
-    set corners [dict get $limits corners]
-    set values  {}
-    set number  1
-    foreach text [lrange $lines 1 end] {
-        incr number
-        set place $path:$number
-
-        # fields
-        if {[string trim $text] eq ""} {
-            fail $place "is empty"
-        }
-        if {[regexp -all {"} $text] % 2} {
-            fail $place "has a quote that is not closed"
-        }
-        set fields [csv::split $text]
-        if {[llength $fields] != [llength $header]} {
-            fail $place "has [llength $fields] fields, the header has [llength $header]"
-        }
-        foreach column $columns {
-            set field($column) [lindex $fields $at($column)]
-        }
-        set row $field(row)
-
-        # row, value and unit
-        if {![dict exists $rows $row]} {
-            fail $place "row '$row' is not in [dict get $limits path]"
-        }
-        set spec [dict get $rows $row]
-        if {![regexp $numeric $field(value)]} {
-            fail $place "value '$field(value)' of row $row is not a number"
-        }
-        if {$field(unit) ne [dict get $spec unit]} {
-            fail $place "unit '$field(unit)' of row $row differs from '[dict get $spec unit]'\
-                         in [dict get $limits path]"
-        }
-        if {$field(netlist) eq ""} {
-            fail $place "row $row has no netlist"
-        }
-
-        # corner
-        regexp {^[^\s,]*} $field(where) corner
-        if {$corner ni $corners} {
-            if {![dict get $spec size]} {
-                fail $place "row $row is at '$field(where)', which names no corner of\
-                             [dict get $limits path]"
-            }
-            set corner layout
-        }
-        if {[dict exists $values $row $corner]} {
-            fail $place "row $row has a second value at $corner, the first is on line\
-                         [dict get $values $row $corner line]"
-        }
-        dict set values $row $corner [dict create text $field(value) line $number \
-            netlist $field(netlist)]
-    }
-    return $values
 }
 
 # ----------------------------------------------------------------------------
@@ -487,7 +185,7 @@ proc figures::figures_table {limits values run} {
     lassign [columns $limits] columns labels
     set body {}
     dict for {name spec} [dict get $limits rows] {
-        set found [lookup $values $name]
+        set found [zarin::limits::lookup $values $name]
         set line [list $name [limit $spec] [dict get $spec unit]]
         foreach corner $columns {
             if {[dict exists $found $corner]} {
@@ -511,7 +209,8 @@ proc figures::first_table {limits values firsts run first_run} {
     set body {}
     dict for {name spec} [dict get $limits rows] {
         set line [list $name [limit $spec] [dict get $spec unit]]
-        foreach found [list [lookup $values $name] [lookup $firsts $name]] {
+        set runs [list [zarin::limits::lookup $values $name] [zarin::limits::lookup $firsts $name]]
+        foreach found $runs {
             set corners [deciding $spec $found $columns]
             if {![llength $corners]} {
                 lappend line none ""
@@ -644,19 +343,19 @@ proc figures::main {arguments} {
     }
 
     set run    [regsub -all {\s+} [string trim [dict get $options -run]] " "]
-    set limits [read_limits [dict get $options -limits]]
-    set values [read_values [lindex $files 0] $limits]
+    set limits [zarin::limits::read_limits [dict get $options -limits]]
+    set values [zarin::limits::read_values [lindex $files 0] $limits]
 
     set text ".. Generated by doc/figures.tcl from the values of the $run.\
               Do not edit by hand.\n\n"
     append text [figures_table $limits $values $run]
     if {[dict exists $options -first]} {
-        set firsts    [read_values [dict get $options -first] $limits]
+        set firsts    [zarin::limits::read_values [dict get $options -first] $limits]
         set first_run [regsub -all {\s+} [string trim [dict get $options -first-run]] " "]
         append text \n [first_table $limits $values $firsts $run $first_run]
     }
     if {[dict exists $options -against]} {
-        set others    [read_values [dict get $options -against] $limits]
+        set others    [zarin::limits::read_values [dict get $options -against] $limits]
         set other_run [regsub -all {\s+} [string trim [dict get $options -against-run]] " "]
         append text \n [moved_table $limits $values $others $run $other_run]
     }
@@ -666,7 +365,7 @@ proc figures::main {arguments} {
 # Nothing reaches standard output unless the whole text was built.
 proc figures::report {command} {
     if {[catch {uplevel #0 $command} text options]} {
-        if {[dict get $options -errorcode] ne "FIGURES"} {
+        if {[dict get $options -errorcode] ni {FIGURES ZARIN}} {
             append text \n [dict get $options -errorinfo]
         }
         puts stderr $text

@@ -31,9 +31,9 @@ proc printed::label {folder limits} {
 # The last line that prints a figure holds its value. Counts are kept as
 # printed, other values get four significant digits.
 proc printed::figures {log wanted} {
-    set numeric $::figures::numeric
+    set numeric $::zarin::limits::numeric
     set values {}
-    foreach line [figures::lines [figures::read_text $log]] {
+    foreach line [zarin::limits::lines [zarin::limits::read_text $log]] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set values $name $value
         }
@@ -69,7 +69,7 @@ proc printed::main {arguments} {
     if {![file isdirectory $bench]} {
         figures::fail $bench "is not a folder of bench runs"
     }
-    set limits [figures::read_limits [dict get $options -limits]]
+    set limits [zarin::limits::read_limits [dict get $options -limits]]
 
     set rows {}
     foreach folder [glob -nocomplain -types d -directory $bench *] {

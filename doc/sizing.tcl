@@ -3,7 +3,6 @@
 # ============================================================================
 
 package require Tcl 8.6
-package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require zarin
@@ -19,20 +18,11 @@ namespace eval sizing {
 
 # sign-off values of one row by corner, from the values table of a run
 proc sizing::values {path row} {
+    global root
+    set limits [zarin::limits::read_limits [file join $root signoff driver.limits.toml]]
     set found {}
-    set lines [split [string map [list \r\n \n] [zarin::ngspice::read_file $path]] \n]
-    foreach line [lrange $lines 1 end] {
-        if {$line eq ""} {
-            continue
-        }
-        lassign [csv::split $line] name where value
-        if {$name ne $row} {
-            continue
-        }
-        if {![regexp {^(\S+)} $where -> corner] || ![string is double -strict $value]} {
-            zarin::fail "$path: cannot read the line '$line'"
-        }
-        dict set found $corner $value
+    dict for {corner entry} [zarin::limits::lookup [zarin::limits::read_values $path $limits skipped] $row] {
+        dict set found $corner [dict get $entry text]
     }
     if {![dict size $found]} {
         zarin::fail "$path has no values of the $row row"

@@ -216,18 +216,18 @@ test bench-6.1 {a cell netlist without zd_driver is an error} -body {
 test bench-6.2 {a garbled figure line is an error} -body {
     harness::run tests/cases/zd_driver_rc.spice -bench tests/cases/garbled.spice \
         -figures delay_ns
-} -returnCodes error -result {figure delay_ns is not a number: 9.86.2}
+} -returnCodes error -match glob -result {figure delay_ns is not a number in */run.log: 9.86.2}
 
 test bench-6.3 {a figure that is not printed is an error} -body {
-    harness::figures "delay_ns = 9.86\nslew_ns = 13.4\n" {delay_ns swing_pct}
-} -returnCodes error -result {figure swing_pct is missing}
+    zarin::ngspice::figures "delay_ns = 9.86\nslew_ns = 13.4\n" {delay_ns swing_pct}
+} -returnCodes error -result {figure swing_pct is missing from log}
 
 test bench-6.4 {a failed measure is an error} -body {
-    harness::figures " meas tran d_edge trig v(in) val=0.2 rise=1 failed!\ndelay_ns = 9.86\n" delay_ns
-} -returnCodes error -match glob -result {ngspice reported:*failed!}
+    zarin::ngspice::figures " meas tran d_edge trig v(in) val=0.2 rise=1 failed!\ndelay_ns = 9.86\n" delay_ns
+} -returnCodes error -match glob -result {ngspice reported in log:*failed!}
 
 test bench-6.5 {an ngspice warning is an error} -body {
-    harness::figures "Warning: upper limit 8 should be 5\ndelay_ns = 9.86\n" delay_ns
-} -returnCodes error -result {ngspice reported: Warning: upper limit 8 should be 5}
+    zarin::ngspice::figures "Warning: upper limit 8 should be 5\ndelay_ns = 9.86\n" delay_ns
+} -returnCodes error -result {ngspice reported in log: Warning: upper limit 8 should be 5}
 
 cleanupTests

@@ -75,6 +75,7 @@ proc chartest::synthetic {name kind script} {
     if {$kind eq "cj"} {
         dict set header ca 2.0e-15
         dict set header cp 1.5e-16
+        dict set header cgd 1.6e-16
         set axis [dict get $header vr]
         set names {cdd cjd}
     } else {
@@ -547,15 +548,15 @@ test char-7.2 {pfet Cgg at 1.2 V drive is Cox L within 30 % at tt 27 C} -body {
 
 # The operating point deck is written here by hand, apart from the tool's
 # own deck, with the pfet's source at 0 V and its gate and drain below.
-proc chartest::operating_point {device vgs vds} {
+proc chartest::operating_point {device vgs vds {width 5} {corner tt} {temp 27}} {
     variable scratch
     variable kit
     set model sky130_fd_pr__$device
     set sign [expr {[string match p* $device] ? -1 : 1}]
     set lines [list "* char.test operating point of $device"]
-    lappend lines {*}[zarin::kit::model_lines $kit tt] ".temp 27"
-    lappend lines "xm drain gate 0 0 $model L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58\
-nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1"
+    lappend lines {*}[zarin::kit::model_lines $kit $corner] ".temp $temp"
+    lappend lines "xm drain gate 0 0 $model L=0.35 W=$width nf=1 ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}]\
+pd=[expr {2 * ($width + 0.29)}] ps=[expr {2 * ($width + 0.29)}] nrd=[expr {0.29 / $width}] nrs=[expr {0.29 / $width}] sa=0 sb=0 sd=0 mult=1"
     lappend lines "vdrain drain 0 [expr {$sign * $vds}]" "vgate gate 0 [expr {$sign * $vgs}]"
     lappend lines .control op "print i(vdrain)" .endc .end
     set folder [file join $scratch op_$device]
@@ -568,7 +569,7 @@ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1"
             || ![string is double -strict $current]} {
         error "operating point of $device failed: [string range $log end-400 end]"
     }
-    return [expr {abs($current) / 5.0}]
+    return [expr {abs($current) / $width}]
 }
 
 proc chartest::current_check {device vgs vds} {
@@ -618,4 +619,47 @@ test char-7.6 {ID at W 5 um is within a factor of 2 of the W 1 um device table a
 # ----------------------------------------------------------------------------
 
 file delete -force $chartest::scratch
+# ----------------------------------------------------------------------------
+# Width ratios and overlap
+# ----------------------------------------------------------------------------
+# The ratio of a narrow finger is checked against a fresh operating point of
+# that finger over one of the 5 um device, at the bias where the ratio is
+# largest in the sized drivers (a pfet near 2.5 um at ss -20 C).
+
+test char-8.1 {the width table of every device and corner loads} -body {
+    set counts {}
+    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+        foreach entry [zarin::kit::all_corners] {
+            set table [chartest::table $device wid {*}$entry]
+            dict incr counts wid:[llength [dict get $table axis]]x[llength [dict get $table columns]]
+        }
+    }
+    set counts
+} -result {wid:181x17 18}
+
+test char-8.2 {the 2.5 um pfet ratio at VSG 0.4 V, ss -20 C, is the operating points' within 2 %} -body {
+    set table [chartest::table pfet_01v8_lvt wid ss -20]
+    set ratios [zarin::char::width_ratios $table 2.5]
+    set ratio [lindex $ratios [lsearch -real -exact [dict get $table axis] 0.4]]
+    set reference [expr {[chartest::operating_point pfet_01v8_lvt 0.4 0.2 2.5 ss -20]
+                       / [chartest::operating_point pfet_01v8_lvt 0.4 0.2 5 ss -20]}]
+    list [chartest::near $ratio $reference 0.02] [expr {$reference > 1.5}]
+} -result {ok 1}
+
+test char-8.3 {the ratio of the 5 um finger is 1 at every drive} -body {
+    set ratios [zarin::char::width_ratios [chartest::table nfet_01v8_lvt wid] 5]
+    expr {[tcl::mathfunc::max {*}$ratios] - 1 < 1e-9 && 1 - [tcl::mathfunc::min {*}$ratios] < 1e-9}
+} -result 1
+
+test char-8.4 {a finger just past either end of the width table is refused} -body {
+    set table [chartest::table nfet_01v8_lvt wid]
+    list [catch {zarin::char::width_ratios $table 0.41} one] [catch {zarin::char::width_ratios $table 7.01} two] \
+        [string match {finger width 0.41 um is outside 0.42 um to 7 um*} $one]
+} -result {1 1 1}
+
+test char-8.5 {the gate-drain overlap of the nfet is read from its junction table} -body {
+    set overlap [zarin::char::overlap [chartest::table nfet_01v8_lvt cj]]
+    expr {$overlap > 0.05e-15 && $overlap < 0.5e-15}
+} -result 1
+
 cleanupTests

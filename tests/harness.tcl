@@ -19,8 +19,6 @@ namespace eval harness {
 
     # same settings as the signoff runs, kept in the tool's ngspice module
     variable spiceinit $::zarin::ngspice::spiceinit
-
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ----------------------------------------------------------------------------
@@ -43,46 +41,6 @@ proc harness::write {name text} {
     set channel [open $name w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# ----------------------------------------------------------------------------
-# Figures from an ngspice log
-# ----------------------------------------------------------------------------
-# Every "name = value" line is collected, so a garbled value is reported
-# against its name instead of being skipped as a line of another kind. A
-# warning is an error too, because ngspice reads an index past the end of a
-# vector as its last element and only warns.
-
-proc harness::figures {log wanted} {
-    variable number
-
-    set problems {}
-    set values {}
-    set printed {}
-    foreach line [split $log \n] {
-        if {[regexp {\mError\M|\mfailed\M|^\s*Warning\M} $line]} {
-            lappend problems [string trim $line]
-        }
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
-            dict set printed $name $value
-            if {[regexp $number $value]} {
-                dict set values $name $value
-            }
-        }
-    }
-    if {[llength $problems]} {
-        error "ngspice reported: [join $problems {; }]"
-    }
-
-    foreach name $wanted {
-        if {![dict exists $printed $name]} {
-            error "figure $name is missing"
-        }
-        if {![dict exists $values $name]} {
-            error "figure $name is not a number: [dict get $printed $name]"
-        }
-    }
-    return $values
 }
 
 # ----------------------------------------------------------------------------
@@ -195,5 +153,6 @@ proc harness::run {cell args} {
         error "ngspice failed in $folder: $message\n[string range $log end-2000 end]"
     }
 
-    return [figures $log ${-figures}]
+    # figures by the tool's own reader
+    return [zarin::ngspice::figures $log ${-figures} [file join $folder run.log]]
 }

@@ -149,9 +149,9 @@ test hold-3.3 {OUT moved to 5.1 % below VDD with IN low leaves the band} -body {
 
 test hold-4.1 {OUT stuck at VDD gives a hold of 0 and no fmin_khz} -body {
     set failed [catch {hold::run tests/cases/zd_driver_stuck_high.spice} message]
-    set figures [harness::figures $harness::output {hold_us hold_high_us}]
+    set figures [zarin::ngspice::figures $harness::output {hold_us hold_high_us}]
     list $failed $message [dict get $figures hold_us] [hold::worst]
-} -result {1 {figure fmin_khz is missing} 0 {high never}}
+} -match glob -result {1 {figure fmin_khz is missing from */run.log} 0 {high never}}
 
 # ----------------------------------------------------------------------------
 # Missing and garbled input

@@ -142,11 +142,15 @@ test size-5.2 {a reset left 50 mV short lowers the level by that share} -body {
 # ----------------------------------------------------------------------------
 # Second source of the boost level
 # ----------------------------------------------------------------------------
-# The model of the drawn driver against the tran bench's vgn_v and vgp_v on
-# its schematic at tt 27 C and 0.4 V. A factor of 2 in Cgg moves the level
+# The model of the drawn driver, without the wiring of a layout, against the
+# tran bench's vgn_v and vgp_v on its schematic at tt 27 C and 0.4 V. A factor of 2 in Cgg moves the level
 # by about 3 %, a dropped CB by far more, so 2 % catches both.
 
-test size-6.1 {boosted gate levels of the drawn driver agree with the tran bench} -body {
+test size-6.1 {boosted gate levels of the drawn driver agree with the tran bench} -setup {
+    set zarin::size::wired 0
+} -cleanup {
+    set zarin::size::wired 1
+} -body {
     set kit [zarin::kit::resolve sky130A]
     set context [zarin::size::corner $kit [file join $sizetest::root build char] tt 27]
     set model [zarin::size::model $context [zarin::size::drawn_design] 0.4 10e-12 160e3]
@@ -175,5 +179,177 @@ test size-7.1 {a request at 20 kHz is sized for a hold at 20 kHz} -body {
     regexp -line {^MP\s+pfet\s+([0-9.]+)} $output -> mp
     list $code $holds [expr {$mn > $mp}]
 } -result {0 3 1}
+
+# ----------------------------------------------------------------------------
+# Params path
+# ----------------------------------------------------------------------------
+# A path that cannot take the params file is refused before the search, so
+# the output holds no capacitor of the search and nothing is written. /proc
+# takes no new file, even from root.
+
+test size-8.1 {a params path that is an existing folder is refused and nothing is written} -setup {
+    file delete -force $sizetest::scratch
+    file mkdir $sizetest::scratch
+} -body {
+    lassign [sizetest::zarin size driver -vdd 0.4 -cload 10p -fclk 160k -o $sizetest::scratch] code output
+    list $code [string match "*-o $sizetest::scratch is a folder*" $output] \
+        [string match "*capacitor side*" $output] [glob -nocomplain -directory $sizetest::scratch *]
+} -cleanup {
+    file delete -force $sizetest::scratch
+} -result {1 1 0 {}}
+
+test size-8.2 {a params path below a plain file is refused and nothing is written} -setup {
+    file delete -force $sizetest::scratch
+    file mkdir $sizetest::scratch
+    close [open [file join $sizetest::scratch plain] w]
+} -body {
+    set plain [file join $sizetest::scratch plain]
+    lassign [sizetest::zarin size driver -vdd 0.4 -cload 10p -fclk 160k \
+        -o [file join $plain sub out.params]] code output
+    list $code [string match "*-o $plain/sub/out.params cannot be written, $plain is not a folder*" $output] \
+        [string match "*capacitor side*" $output] [file size $plain] \
+        [lmap name [glob -nocomplain -directory $sizetest::scratch *] {file tail $name}]
+} -cleanup {
+    file delete -force $sizetest::scratch
+} -result {1 1 0 0 plain}
+
+test size-8.3 {a params path in a folder that takes no file is refused} -body {
+    lassign [sizetest::zarin size driver -vdd 0.4 -cload 10p -fclk 160k -o /proc/zarin/out.params] code output
+    list $code [string match "*-o /proc/zarin/out.params cannot be written, /proc is not writable*" $output] \
+        [string match "*capacitor side*" $output]
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------------
+# Load and clock ranges
+# ----------------------------------------------------------------------------
+# A request just past either end of the supported range is refused before
+# the search, naming the range. A bare 10 is 10 F.
+
+foreach {name option text range} {
+    9.1 -cload 99.9f   {100 fF to 1 nF}
+    9.2 -cload 1.001n  {100 fF to 1 nF}
+    9.3 -cload 10      {100 fF to 1 nF}
+    9.4 -fclk  999     {1 kHz to 10 MHz}
+    9.5 -fclk  10.01meg {1 kHz to 10 MHz}
+} {
+    test size-$name "$option $text is refused before the search, naming the range" -body {
+        set request [dict create -vdd 0.4 -cload 10p -fclk 160k $option $text]
+        lassign [sizetest::zarin size driver {*}$request] code output
+        list $code [string match "*$option $text lies outside $range*" $output] \
+            [string match "*capacitor side*" $output]
+    } -result {1 1 0}
+}
+
+# The ends themselves pass the range check and stop at a params path that is
+# a folder, again before the search.
+test size-9.6 {the ends of the load and clock ranges are accepted} -setup {
+    file delete -force $sizetest::scratch
+    file mkdir $sizetest::scratch
+} -body {
+    lmap {cload fclk} {100f 1k 1n 10meg} {
+        lassign [sizetest::zarin size driver -vdd 0.4 -cload $cload -fclk $fclk -o $sizetest::scratch] code output
+        list $code [string match "*is a folder*" $output]
+    }
+} -cleanup {
+    file delete -force $sizetest::scratch
+} -result {{1 1} {1 1}}
+
+# ----------------------------------------------------------------------------
+# Default table folder
+# ----------------------------------------------------------------------------
+# zarin size is started in a folder without build/char and stopped at the
+# first capacitor of its search, which it reaches only once the tables of
+# every corner have been read.
+
+test size-10.1 {the default table folder is build/char of the project} -body {
+    zarin::char::default_folder
+} -result [file join $sizetest::root build char]
+
+test size-10.2 {zarin size finds the tables from another current folder} -setup {
+    file delete -force $sizetest::scratch
+    file mkdir $sizetest::scratch
+    set here [pwd]
+    cd $sizetest::scratch
+} -body {
+    set channel [open "|[list [info nameofexecutable] [file join $sizetest::root bin zarin] \
+        size driver -vdd 0.4 -cload 10p -fclk 160k] 2>@1" r]
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        lappend lines $line
+        if {[string match "size: capacitor side*" $line]} {
+            exec kill [pid $channel]
+            break
+        }
+    }
+    catch {close $channel}
+    list [string match "size: capacitor side *" [lindex $lines end]] \
+        [glob -nocomplain -directory $sizetest::scratch *]
+} -cleanup {
+    cd $here
+    file delete -force $sizetest::scratch
+} -result {1 {}}
+
+# ----------------------------------------------------------------------------
+# Step limits of the boost-node integration and the edge
+# ----------------------------------------------------------------------------
+# A node that moves 20 mV in less than the length of the run divided by 4000
+# must stop the model with an error, never with a figure taken part way.
+
+test size-11.1 {an integration that needs more than 4000 steps is an error} -body {
+    sizetest::refusal {zarin::size::integrate [list apply {{value} {list 1e12 0.0}}] 0.0 1e-6 0.0 1.0}
+} -result {a boost node did not reach the end of its half period in 4000 steps}
+
+test size-11.2 {an integration of 3900 steps gives its figure} -body {
+    lassign [zarin::size::integrate [list apply {{value} {list 7.8e7 0.0}}] 0.0 1e-6 0.0 100.0] value
+    format %.2f $value
+} -result 78.00
+
+test size-11.3 {an edge that needs more than 4000 steps is an error} -body {
+    set kit [zarin::kit::resolve sky130A]
+    set context [zarin::size::corner $kit [file join $sizetest::root build char] tt 27]
+    set design [zarin::size::drawn_design]
+    set caps [dict create xn 2e-12 gn 0.2e-12 xp 2e-12 gp 0.4e-12 inb.rise 1e-24 inb.fall 1e-24 \
+        rise {0.38 0.38} fall {0.38 0.38}]
+    set nodes [dict create xn 0.4 gn 0.0 inb 0.4 xp -0.3 gp -0.3 out 0.4]
+    sizetest::refusal {zarin::size::ramp $context $design 0.4 1e-11 $caps $nodes rise 3.125e-6 {}}
+} -match glob -result {the rise edge of IN did not reach the crossing of OUT or the end of the half period in 4000 steps (*}
+
+# ----------------------------------------------------------------------------
+# Checks at the requested supply
+# ----------------------------------------------------------------------------
+
+proc sizetest::limits {} {
+    zarin::size::limits [file join $sizetest::root signoff driver.limits.toml]
+}
+
+test size-12.1 {a 0.35 V request is checked at 0.35 V as well as at the rows' supplies} -body {
+    lassign [zarin::size::conditions [sizetest::limits] 0.35] checks holds
+    set seen {}
+    foreach check $checks {
+        lassign $check label name supply limit
+        lappend seen "$label [format %.2f $supply] [format %.0f [expr {$limit * 1e9}]]"
+    }
+    list [llength [lsearch -all $seen {delay 0.40 80}]] [lsort -unique [lsearch -all -inline $seen {delay 0.35 *}]] \
+        [lsearch -all -inline $seen yield*] [lmap hold $holds {lrange $hold 2 3}]
+} -result {9 {{delay 0.35 400}} {{yield 0.30 500} {yield 0.35 500}} {{0.35 0.09999999999999998} {0.4 0.050000000000000044}}}
+
+test size-12.2 {below the rows' supply the delay check takes the typical and yield corners} -body {
+    lassign [zarin::size::conditions [sizetest::limits] 0.35] checks
+    lsort [lmap check [lsearch -all -inline -index 2 -real $checks 0.35] {
+        expr {[lindex $check 0] eq "delay" ? [lindex $check 1] : [continue]}
+    }]
+} -result {ss_27 tt_27 tt_85 tt_m20}
+
+test size-12.3 {a request at the rows' supply adds no checks} -body {
+    lassign [zarin::size::conditions [sizetest::limits] 0.4] checks holds
+    list [llength $checks] [llength $holds]
+} -result {11 1}
+
+test size-12.4 {a request above the rows' supply is held to the delay and swing rows there} -body {
+    lassign [zarin::size::conditions [sizetest::limits] 0.5] checks holds
+    list [llength [lsearch -all -index 2 -real $checks 0.5]] \
+        [format %.0f [expr {[lindex [lsearch -inline -index 2 -real $checks 0.5] 3] * 1e9}]] \
+        [lmap hold $holds {format %.2f [lindex $hold 3]}]
+} -result {10 80 {0.05 0.05}}
 
 cleanupTests

@@ -291,7 +291,7 @@ test stress-4.1 {a cell netlist without zd_driver is an error} -body {
 
 test stress-4.2 {a cell without the boost and INB nets is an error} -body {
     stress::run tests/cases/zd_driver_rc.spice
-} -returnCodes error -match glob -result {ngspice reported:*xdut.inb*invalid*}
+} -returnCodes error -match glob -result {ngspice reported in *xdut.inb*invalid*}
 
 test stress-4.3 {a cell that does not parse is an error} -body {
     stress::run tests/cases/zd_driver_garbled.spice
@@ -299,11 +299,11 @@ test stress-4.3 {a cell that does not parse is an error} -body {
 
 test stress-4.4 {a cell without PW is an error} -body {
     stress::run tests/cases/zd_driver_no_pw.spice
-} -returnCodes error -match glob -result {ngspice reported:*xdut.pw is not a net of the cell*}
+} -returnCodes error -match glob -result {ngspice reported in *xdut.pw is not a net of the cell*}
 
 test stress-4.5 {a cell without PW is an error with the junctions out} -body {
     stress::run tests/cases/zd_driver_no_pw.spice -bench [stress::without_wells]
-} -returnCodes error -match glob -result {ngspice reported:*xdut.pw is not a net of the cell*}
+} -returnCodes error -match glob -result {ngspice reported in *xdut.pw is not a net of the cell*}
 
 test stress-4.6 {a bench without wells.inc beside it is an error} -body {
     set copy [stress::bench_copy alone [harness::read [harness::path $stress::bench]]]

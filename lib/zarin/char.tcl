@@ -22,6 +22,12 @@ namespace eval zarin::char {
     variable cgg_vds   {0 0.2 0.4 0.6}
     variable cj_vr     {0 0.2 0.4 0.6 0.8 1.2}
 
+    # The kit's models are binned in W, and the current per micron of a
+    # narrow finger differs from the 5 um device by up to 2.6 times in
+    # subthreshold, so ID is also swept over finger widths at one drain bias.
+    variable wid_vds    0.2
+    variable wid_widths {0.42 0.55 0.7 0.84 1 1.25 1.5 2 2.5 3 3.5 4 4.5 5 5.5 6.25 7}
+
     # Capacitance measures
     variable frequency 1e6
     variable mim_sides {10 30}
@@ -34,12 +40,23 @@ namespace eval zarin::char {
     # A forward bias up to this value is read as zero reverse bias.
     variable forward   0.1
 
-    variable units     {id A/um cgg F/um cj F/um}
+    variable units     {id A/um cgg F/um cj F/um wid A/um}
     variable tolerance 1e-9
     variable number    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     variable cache
     array set cache {}
+}
+
+# ----------------------------------------------------------------------------
+# Table folder
+# ----------------------------------------------------------------------------
+# The tables that zarin char writes are read by default from the same
+# folder of the project, whatever the current folder.
+
+proc zarin::char::default_folder {} {
+    variable folder
+    return $folder
 }
 
 # ----------------------------------------------------------------------------
@@ -104,6 +121,8 @@ proc zarin::char::identity {kit device length corner temp kind} {
     variable cgg_vgs
     variable cgg_vds
     variable cj_vr
+    variable wid_vds
+    variable wid_widths
 
     if {![dict exists $units $kind]} {
         zarin::fail "unknown table kind '$kind' (expected one of [join [dict keys $units] {, }])"
@@ -128,6 +147,11 @@ proc zarin::char::identity {kit device length corner temp kind} {
             dict set header ad [number [expr {$width * $diffusion}]]
             dict set header pd [number [expr {2 * ($width + $diffusion)}]]
         }
+        wid {
+            dict set header vgs $id_vgs
+            dict set header vds $wid_vds
+            dict set header widths $wid_widths
+        }
     }
     dict set header unit [dict get $units $kind]
     return $header
@@ -136,7 +160,10 @@ proc zarin::char::identity {kit device length corner temp kind} {
 proc zarin::char::header_keys {kind} {
     set keys {kind kit models device l w nf corner temp polarity}
     if {$kind eq "cj"} {
-        return [list {*}$keys vr ad pd unit ca cp]
+        return [list {*}$keys vr ad pd unit ca cp cgd]
+    }
+    if {$kind eq "wid"} {
+        return [list {*}$keys vgs vds widths unit]
     }
     return [list {*}$keys vgs vds unit]
 }
@@ -249,7 +276,7 @@ proc zarin::char::plan {args} {
                 model [dict get $models $device model] \
                 folder [file join $folder run [dict get $kit name] \
                     [run_name $device $length $corner $temp]]]
-            foreach kind {id cgg cj} {
+            foreach kind {id cgg cj wid} {
                 dict set run tables $kind [table_path $folder $kit $device $length $corner $temp $kind]
             }
             dict set run deck [deck $kit $run $length]
@@ -328,6 +355,8 @@ proc zarin::char::deck {kit run length} {
     variable frequency
     variable zero_bias
     variable mim_sides
+    variable wid_vds
+    variable wid_widths
 
     set device [dict get $run device]
     set corner [dict get $run corner]
@@ -347,13 +376,31 @@ proc zarin::char::deck {kit run length} {
     lappend lines "xdevice   drain   gate 0 0 $model $size ad=$area as=$area pd=$perimeter ps=$perimeter $fixed"
     lappend lines "xjunction djunction 0 0 0 $model $size ad=$area as=$area pd=$perimeter ps=$perimeter $fixed"
     lappend lines "xbare     dbare     0 0 0 $model $size ad=0 as=$area pd=0 ps=$perimeter $fixed"
+    lappend lines "xoverlap  doverlap  goverlap 0 0 $model $size ad=$area as=$area pd=$perimeter ps=$perimeter $fixed"
     foreach name {small large} side $mim_sides {
         lappend lines "x$name c$name 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1"
+    }
+    # The finger widths hang on a copy of the gate, so they load neither the
+    # gate source nor its Cgg measure.
+    lappend lines "ewidth gwidth 0 gate 0 1"
+    set index 0
+    foreach finger $wid_widths {
+        incr index
+        set side [number [expr {$finger * $diffusion}]]
+        set edge [number [expr {2 * ($finger + $diffusion)}]]
+        set squares [number [expr {$diffusion / $finger}]]
+        lappend lines "xwidth$index dwidth$index gwidth 0 0 $model L=[number $length] W=[number $finger] nf=1\
+            ad=$side as=$side pd=$edge ps=$edge nrd=$squares nrs=$squares sa=0 sb=0 sd=0 mult=1"
+        if {[dict get $run polarity] eq "p"} {
+            lappend lines "vwidth$index 0 dwidth$index dc $wid_vds"
+        } else {
+            lappend lines "vwidth$index dwidth$index 0 dc $wid_vds"
+        }
     }
     lappend lines ""
 
     # sources
-    set nodes {vdrain drain vgate gate vjunction djunction vbare dbare}
+    set nodes {vdrain drain vgate gate vjunction djunction vbare dbare voverlap doverlap}
     foreach {source node} $nodes {
         set excitation [expr {$source eq "vdrain" ? "" : " ac 1"}]
         if {[dict get $run polarity] eq "p"} {
@@ -365,6 +412,7 @@ proc zarin::char::deck {kit run length} {
     foreach name {small large} {
         lappend lines "v$name c$name 0 dc 0 ac 1"
     }
+    lappend lines "vgoverlap goverlap 0 dc 0"
     lappend lines "" .control
 
     # ID sweeps
@@ -375,6 +423,15 @@ proc zarin::char::deck {kit run length} {
         lappend lines "alter vdrain dc = $vds" "dc vgate $from $to $step" \
             "let id = abs(i(vdrain)) / $width" "wrdata id_$index.txt id" "destroy all"
     }
+
+    # ID over finger widths, every width on the one gate
+    lappend lines "dc vgate $from $to $step"
+    set index 0
+    foreach finger $wid_widths {
+        incr index
+        lappend lines "let idw = abs(i(vwidth$index)) / [number $finger]" "wrdata wid_$index.txt idw"
+    }
+    lappend lines "destroy all"
 
     # Cgg at one frequency
     set column 0
@@ -407,6 +464,7 @@ proc zarin::char::deck {kit run length} {
             foreach name {small large} {
                 lappend lines "let c$name = -imag(i(v$name)) / $omega" "print c$name"
             }
+            lappend lines "let cgd = abs(imag(i(vgoverlap))) / ($omega * $width)" "print cgd"
         }
         lappend lines "destroy all"
     }
@@ -427,6 +485,7 @@ proc zarin::char::collect {kit run length} {
     variable cgg_vds
     variable cj_vr
     variable mim_sides
+    variable wid_widths
 
     set folder [dict get $run folder]
     set device [dict get $run device]
@@ -444,7 +503,7 @@ proc zarin::char::collect {kit run length} {
     for {set row 1} {$row <= [llength $cj_vr]} {incr row} {
         lappend names cdd_$row cbare_$row
     }
-    lappend names csmall clarge
+    lappend names csmall clarge cgd
     set figures [zarin::ngspice::figures [zarin::ngspice::read_file $log] $names $log]
 
     # ID
@@ -459,6 +518,18 @@ proc zarin::char::collect {kit run length} {
     }
     set header [identity $kit $device $length $corner $temp id]
     dict set texts id [table_text $header [list vgs {*}$id_vds] $rows]
+
+    # ID over finger widths
+    set columns {}
+    for {set index 1} {$index <= [llength $wid_widths]} {incr index} {
+        lappend columns [sweep [file join $folder wid_$index.txt] $drives]
+    }
+    set rows {}
+    foreach vgs $drives row [transpose $columns] {
+        lappend rows [list $vgs {*}[lmap value $row {cell $value}]]
+    }
+    set header [identity $kit $device $length $corner $temp wid]
+    dict set texts wid [table_text $header [list vgs {*}$wid_widths] $rows]
 
     # Cgg
     set rows {}
@@ -490,6 +561,7 @@ proc zarin::char::collect {kit run length} {
     dict unset header unit
     dict set header ca [cell [dict get $mim ca]]
     dict set header cp [cell [dict get $mim cp]]
+    dict set header cgd [cell [dict get $figures cgd]]
     dict set header unit $unit
     dict set texts cj [table_text $header {vr cdd cjd} $rows]
 
@@ -620,11 +692,15 @@ proc zarin::char::read_rows {table} {
         set axis_name vr
         set axis_grid [dict get $header vr]
         set names {cdd cjd}
-        foreach key {ca cp} {
+        foreach key {ca cp cgd} {
             if {![finite [dict get $header $key]]} {
                 zarin::fail "table $path is garbled: header key $key is not a number: [dict get $header $key]"
             }
         }
+    } elseif {$kind eq "wid"} {
+        set axis_name vgs
+        set axis_grid [grid [dict get $header vgs]]
+        set names [dict get $header widths]
     } else {
         set axis_name vgs
         set axis_grid [grid [dict get $header vgs]]
@@ -827,4 +903,52 @@ proc zarin::char::mim {table} {
     expect $table cj
     set header [dict get $table header]
     return [dict create ca [dict get $header ca] cp [dict get $header cp]]
+}
+
+# ----------------------------------------------------------------------------
+# Width ratios
+# ----------------------------------------------------------------------------
+# Current per micron of one finger width over that of the 5 um device, for
+# every drive of the table. Between the swept widths ln(ID) is interpolated
+# in 1/W, the form of the kit's binning. Below 0 V of drive the ratio of 0 V
+# is kept, because there the sweep reads the simulator's gmin floor.
+
+proc zarin::char::width_ratios {table finger} {
+    variable width
+    variable tolerance
+    expect $table wid
+    set widths [dict get $table columns]
+    if {![string is double -strict $finger] || $finger < [lindex $widths 0] - $tolerance
+            || $finger > [lindex $widths end] + $tolerance} {
+        zarin::fail "finger width [number $finger] um is outside [number [lindex $widths 0]] um to\
+            [number [lindex $widths end]] um of table [dict get $table path]"
+    }
+    set reference [lsearch -real -exact $widths $width]
+    if {$reference < 0} {
+        zarin::fail "table [dict get $table path] has no column of the [number $width] um device"
+    }
+    set column [expr {max(0, min([llength $widths] - 2, [lsearch -bisect -real $widths $finger]))}]
+    set low [lindex $widths $column]
+    set high [lindex $widths $column+1]
+    set share [expr {(1.0 / $finger - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
+    set grid [dict get $table grid]
+    set ratios {}
+    set zero [lsearch -real -exact [dict get $table axis] 0.0]
+    foreach vgs [dict get $table axis] below [lindex $grid $column] above [lindex $grid $column+1] \
+            base [lindex $grid $reference] {
+        if {$below <= 0 || $above <= 0 || $base <= 0} {
+            zarin::fail "table [dict get $table path] has a current at or below zero at vgs $vgs"
+        }
+        lappend ratios [expr {exp(log($below) + $share * (log($above) - log($below))) / $base}]
+    }
+    if {$zero > 0} {
+        set ratios [lreplace $ratios 0 $zero-1 {*}[lrepeat $zero [lindex $ratios $zero]]]
+    }
+    return $ratios
+}
+
+# gate-drain capacitance per micron of an off device, the Miller path
+proc zarin::char::overlap {table} {
+    expect $table cj
+    return [dict get $table header cgd]
 }

@@ -68,15 +68,12 @@ proc zarin::size::fmt {value} {
 # ----------------------------------------------------------------------------
 # Limits
 # ----------------------------------------------------------------------------
-# The rows come from the locked specification through the datasheet
-# generator's reader, so the tool and the datasheet read one file one way.
+# The rows come from the locked specification through the reader that the
+# datasheet generators share, so the tool and the datasheet read one file
+# one way.
 
 proc zarin::size::limits {path} {
-    variable root
-    if {![namespace exists ::figures]} {
-        uplevel #0 [list source [file join $root doc figures.tcl]]
-    }
-    if {[catch {figures::read_limits $path} found]} {
+    if {[catch {zarin::limits::read_limits $path} found]} {
         zarin::fail "cannot read the limits: $found"
     }
     set rows [dict get $found rows]
@@ -121,11 +118,12 @@ proc zarin::size::limits {path} {
 
 proc zarin::size::corner {kit folder process temp} {
     variable length
+    variable serial
     set context [dict create process $process temp $temp \
-        name [zarin::kit::corner_name $process $temp]]
+        name [zarin::kit::corner_name $process $temp] serial [incr serial]]
     foreach pair [lengths] {
         lassign $pair polarity size
-        foreach kind {id cgg cj} {
+        foreach kind {id cgg cj wid} {
             dict set context $polarity.$size.$kind [zarin::char::load $folder $kit \
                 ${polarity}fet_01v8_lvt $size $process $temp $kind]
         }
@@ -156,6 +154,9 @@ proc zarin::size::lengths {} {
 namespace eval zarin::size {
     variable length 0.35
     variable floor  -0.6
+    variable ratios
+    array set ratios {}
+    variable serial 0
 }
 
 proc zarin::size::table {context design device kind} {
@@ -173,16 +174,38 @@ proc zarin::size::polarity {device} {
 
 proc zarin::size::current {context design device drive vds {shifts {}}} {
     variable floor
+    variable ratios
     if {$vds <= 0} {
         return 0.0
     }
-    set width [lindex [dict get $design devices $device] 0]
+    set size [dict get $design devices $device]
+    set key [dict get $context name]|[dict get $context serial]|$device|$size
+    if {![info exists ratios($key)]} {
+        lassign $size width length fingers
+        set ratios($key) [list $width [table $context $design $device id] \
+            [zarin::char::width_ratios [table $context $design $device wid] [expr {double($width) / $fingers}]]]
+    }
+    lassign $ratios($key) width table factors
     if {[dict exists $shifts $device]} {
         set drive [expr {$drive - [dict get $shifts $device]}]
     }
     set drive [expr {min(max($drive, $floor), 1.2)}]
     set vds [expr {min($vds, 1.2)}]
-    return [expr {$width * [zarin::char::id [table $context $design $device id] $drive $vds]}]
+
+    # width ratio along the 10 mV grid of the tables
+    set position [expr {($drive - $floor) / 0.01}]
+    set row [expr {min(int($position), [llength $factors] - 2)}]
+    set low [lindex $factors $row]
+    set factor [expr {$low + ($position - $row) * ([lindex $factors $row+1] - $low)}]
+    return [expr {$width * [zarin::char::id $table $drive $vds] * $factor}]
+}
+
+# current per micron at the device's own finger width over that of the
+# tables' 5 um device
+proc zarin::size::ratio {context design device drive} {
+    set full [current $context $design $device $drive 0.2]
+    set plain [zarin::char::id [table $context $design $device id] [expr {min(max($drive, -0.6), 1.2)}] 0.2]
+    return [expr {$full / ([lindex [dict get $design devices $device] 0] * $plain)}]
 }
 
 # average gate capacitance over a drive range, so that the charge it takes
@@ -244,7 +267,6 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     variable edge
     variable cycles
     variable lead
-    variable steps
     set half [expr {0.5 / $fclk}]
     set c [list $context $design]
     set twice [expr {2.0 * $vdd}]
@@ -255,9 +277,23 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set cgn [expr {[diffusion {*}$c MDN drain $vdd] + [gate {*}$c MTN $vdd $twice 0]}]
     set cxp [expr {[diffusion {*}$c MRP source $vdd] + [diffusion {*}$c MBS source $vdd]}]
     set cgp [expr {[diffusion {*}$c MUP drain $vdd] + [gate {*}$c MTP $vdd $twice 0]}]
+    set wires [wiring $design]
+    set cxn [expr {$cxn + [dict get $wires xn]}]
+    set cgn [expr {$cgn + [dict get $wires gn]}]
+    set cxp [expr {$cxp + [dict get $wires xp]}]
+    set cgp [expr {$cgp + [dict get $wires gp]}]
 
-    # INB while IN is low, where MIN (gate XN near VDD) fights MIP
+    # INB while IN is low, where MIN (gate XN near VDD) fights MIP, and the
+    # rate at which MIP raises it after IN falls
     set inb_high [balance {*}$c $vdd $vdd $shifts]
+    set cinb [expr {[diffusion {*}$c MIN drain [expr {$vdd / 2}]] + [diffusion {*}$c MIP drain [expr {$vdd / 2}]]
+                  + [gate {*}$c MDN 0 $vdd 0] + [gate {*}$c MUP 0 $vdd 0] + [gate {*}$c MTN 0 $vdd 0]
+                  + [gate {*}$c MTP 0 $vdd 0] + [dict get $wires inb]}]
+    foreach device {MN MIN MIP} {
+        set miller_[string tolower $device] [expr {[lindex [dict get $design devices $device] 0]
+            * [zarin::char::overlap [table $context $design $device cj]]}]
+    }
+    set inb_rate [expr {([current {*}$c MIP $vdd $vdd $shifts] - [current {*}$c MIN 0 $vdd $shifts]) / $cinb}]
 
     # From the zero state of the benches, IN is held low for their first
     # 0.5 us, in which MRN charges XN from VSS while XP and GP rest at VSS.
@@ -267,13 +303,17 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set level_n $vdd
     set level_p $vdd
     set held_p $vdd
+    set gn0 0.0
+    set gp0 $vdd
     for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
         set xn_start $xn0
+        set gn_start $gn0
 
-        # rising edge, NMOS island with Cgg at the boosted bias
+        # rising edge, NMOS island with Cgg at the boosted bias, where GN
+        # still holds what MDN left of it
         for {set pass 0} {$pass < 4} {incr pass} {
             set cmn [gate {*}$c MN 0 $level_n $vdd]
-            set level_n [share $vdd [expr {$vdd - $xn0}] $cb $cmn [expr {$cxn + $cgn}]]
+            set level_n [share $vdd [expr {$vdd - $xn0 - $gn0 * ($cmn + $cgn) / $cb}] $cb $cmn [expr {$cxn + $cgn}]]
         }
         set total_n [expr {$cb + $cxn + $cgn + $cmn}]
 
@@ -281,24 +321,34 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         lassign [integrate [list zarin::size::droop_n {*}$c $vdd $total_n $shifts] \
             $level_n $half 0 $level_n] held_n droop_n
 
-        # rising edge, PMOS island kicked up, then MRP resets XP to VSS
+        # rising edge, PMOS island kicked up, then MRP resets XP to VSS and
+        # MUP lifts GP towards VDD
         set total_p [expr {$cb + $cxp + $cgp + [gate {*}$c MP 0 $level_p $vdd]}]
         set gp_held [expr {$vdd - $held_p}]
         set xp_high [expr {$gp_held + $vdd * $cb / $total_p}]
         set bounds [expr {$xp_high >= 0 ? [list 0 $xp_high] : [list $xp_high 0]}]
         lassign [integrate [list zarin::size::reset_p {*}$c $vdd [expr {$cb + $cxp}] $shifts] \
             $xp_high $half {*}$bounds] xp0
+        set cgate_p [expr {[gate {*}$c MP [expr {$vdd - $gp_held}] 0 0] + $cgp}]
+        lassign [integrate [list zarin::size::lift_p {*}$c $vdd $cgate_p $shifts] \
+            $gp_held $half $gp_held $vdd] gp0
 
-        # falling edge, NMOS island kicked down, then MRN resets XN to VDD
+        # falling edge, NMOS island kicked down, then MDN empties GN while
+        # MRN, whose gate is GN, resets XN towards VDD
         set xn_low [expr {$held_n - $vdd * $cb / $total_n}]
-        lassign [integrate [list zarin::size::reset_n {*}$c $vdd [expr {$cb + $cxn}] $shifts] \
-            $xn_low $half $xn_low $vdd] xn
-        set xn0 $xn
+        set cgate_n [expr {[gate {*}$c MN 0 $held_n $vdd] + $cgn}]
+        set kick [expr {$vdd * $cb / $total_n}]
+        set dip [expr {($kick * ([gate {*}$c MTN [expr {$held_n - $kick}] $held_n 0] + $miller_min) + $vdd * $miller_mip) / $cinb}]
+        set gn_low [follow_n {*}$c $vdd $cgate_n $inb_rate $dip $held_n $xn_low $shifts]
+        set gn_low [expr {$gn_low + $vdd * $miller_mn / $cgate_n}]
+        lassign [low_phase {*}$c $vdd [expr {$cb + $cxn}] $cgate_n $inb_high $xn_low \
+            $gn_low $half $shifts] xn0 gn0
 
-        # falling edge, PMOS island with Cgg at the boosted bias
+        # falling edge, PMOS island with Cgg at the boosted bias, where GP
+        # may not have reached VDD
         for {set pass 0} {$pass < 4} {incr pass} {
             set cmp [gate {*}$c MP 0 $level_p $vdd]
-            set level_p [share $vdd $xp0 $cb $cmp [expr {$cxp + $cgp}]]
+            set level_p [share $vdd [expr {$xp0 - ($vdd - $gp0) * ($cmp + $cgp) / $cb}] $cb $cmp [expr {$cxp + $cgp}]]
         }
         set total_p [expr {$cb + $cxp + $cgp + $cmp}]
 
@@ -307,8 +357,8 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         lassign [integrate [list zarin::size::droop_p {*}$c $vdd $inb_high $total_p $shifts] \
             $start $half $start $vdd] island droop_p
         set held_p [expr {$vdd - $island}]
-
     }
+    set gp_end $gp0
 
     # Each edge of IN is followed through its ramp until OUT crosses VDD/2.
     # The boost node of the island that the edge forms is stepped so that
@@ -321,8 +371,9 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set cgn_all [expr {$cmn + $cgn}]
     set cxp_all [expr {$cb + $cxp}]
     set cgp_all [expr {$cmp + $cgp}]
-    set step_n [expr {($level_n * ($cxn_all + $cgn_all) - $xn_start * $cxn_all) / ($vdd * $cxn_all)}]
-    set step_p [expr {(($vdd - $level_p) * ($cxp_all + $cgp_all) - $xp0 * $cxp_all - $vdd * $cgp_all)
+    set step_n [expr {($level_n * ($cxn_all + $cgn_all) - $xn_start * $cxn_all - $gn_start * $cgn_all)
+                      / ($vdd * $cxn_all)}]
+    set step_p [expr {(($vdd - $level_p) * ($cxp_all + $cgp_all) - $xp0 * $cxp_all - $gp_end * $cgp_all)
                       / (-$vdd * $cxp_all)}]
     # INB's load on each edge, with the drive range that each gate on it
     # sweeps and the Miller share of the transfer switch whose other side
@@ -331,7 +382,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set xn_low [expr {$held_n - $vdd * $cb / $total_n}]
     set xp_kick [expr {$xp0 - $vdd * $cb / $cxp_all}]
     set fixed [expr {[diffusion {*}$c MIN drain [expr {$vdd / 2}]] + [diffusion {*}$c MIP drain [expr {$vdd / 2}]]
-                   + [gate {*}$c MDN 0 $vdd 0] + [gate {*}$c MUP 0 $vdd 0]}]
+                   + [gate {*}$c MDN 0 $vdd 0] + [gate {*}$c MUP 0 $vdd 0] + [dict get $wires inb]}]
     set mtn [gate {*}$c MTN [expr {$xn_kick - $vdd}] $xn_kick 0]
     set cinb_fall [expr {$fixed + $mtn * (1 + 0.5 * $level_n / $vdd) + [gate {*}$c MTP 0 $vdd 0]}]
     set mtp [gate {*}$c MTP [expr {-$xp_kick}] [expr {$vdd - $xp_kick}] 0]
@@ -342,7 +393,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         inb.rise $cinb_fall inb.fall $cinb_rise \
         rise [list [expr {$step_n * $vdd}] [expr {$vdd * $cb / $cxp_all}]] \
         fall [list [expr {$vdd * $cb / $cxn_all}] [expr {$step_p * $vdd}]]]
-    set nodes [dict create xn $xn_start gn 0.0 inb $inb_high xp $gp_held gp $gp_held out $vdd]
+    set nodes [dict create xn $xn_start gn $gn_start inb $inb_high xp $gp_held gp $gp_held out $vdd]
     lassign [ramp {*}$c $vdd $cload $caps $nodes rise $half $shifts] t_edge t_inb_fall t_out_fall charge nodes
     set fall [expr {$t_edge - $edge / 2}]
     set gp_start [expr {min($vdd, [dict get $nodes gp])}]
@@ -356,7 +407,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
             [expr {$vdd - $gp_start}] $t_mup $t_mup]}]
     }
 
-    set nodes [dict create xn $held_n gn $held_n inb 0.0 xp $xp0 gp $vdd out 0.0]
+    set nodes [dict create xn $held_n gn $held_n inb 0.0 xp $xp0 gp $gp_end out 0.0]
     lassign [ramp {*}$c $vdd $cload $caps $nodes fall $half $shifts] t_edge t_inb_rise t_out_rise charge nodes
     set rise [expr {$t_edge - $edge / 2}]
     set gn_start [expr {max(0.0, [dict get $nodes gn])}]
@@ -371,7 +422,6 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     }
 
     # energy over one cycle
-    set kick_n [expr {$vdd * $cb / ($cb + $cxn)}]
     set c1n [expr {$cb + $cxn}]
     set c2n [expr {$cmn + $cgn}]
     set c1p [expr {$cb + $cxp}]
@@ -412,6 +462,43 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
 }
 
 # ----------------------------------------------------------------------------
+# Wiring of a drawn cell
+# ----------------------------------------------------------------------------
+# Capacitance of the wiring on each internal net, fitted on the extraction
+# with wire resistance of the second-cycle cell (signoff run --only pex of
+# the layout of commit adb1187) and on copies of its layout script with one
+# size changed each. The capacitance between the two plates of each MIM is
+# left out, because it lies across CB and not on the boost node. PW hangs on
+# XP through MBX while XP is below VSS, so it is counted there, with the
+# drawn well scaled by the widths that it holds. A schematic has none of
+# this, so a comparison with a schematic turns it off.
+
+namespace eval zarin::size {
+    variable wired   1
+    variable pw_area 84.7356
+}
+
+proc zarin::size::wiring {design} {
+    variable wired
+    variable pw_area
+    if {!$wired} {
+        return [dict create xn 0.0 xp 0.0 gn 0.0 gp 0.0 inb 0.0]
+    }
+    foreach device {MN MP MRN MTN MDN MRP MTP MUP MIP MIN MBX MBS} {
+        set $device [lindex [dict get $design devices $device] 0]
+    }
+    set side [dict get $design cb_side_um]
+    set pw [expr {2.15 + 0.183 * $pw_area * ($MRP + $MTP + $MBX + $MBS) / 29.0}]
+    set femto [dict create \
+        xn  [expr {5.96 + 0.109 * $side + 0.284 * $MTN + 0.559 * max($MTN, $MRN)}] \
+        xp  [expr {4.03 + 0.1105 * $side + 0.248 * $MTP + 0.158 * $MRP + $pw}] \
+        gn  [expr {4.99 + 0.0915 * $MN + 0.233 * ($MTN + $MDN)}] \
+        gp  [expr {2.25 + 0.0998 * $MP + 0.24 * ($MTP + $MUP)}] \
+        inb [expr {9.24 + 0.238 * ($MIP + $MIN) - 0.014 * ($MTN + $MDN + $MTP + $MUP)}]]
+    return [dict map {net value} $femto {expr {$value * 1e-15}}]
+}
+
+# ----------------------------------------------------------------------------
 # Charge sharing
 # ----------------------------------------------------------------------------
 # Level of a boosted gate after the transfer, from the rail opposite. The
@@ -433,7 +520,10 @@ proc zarin::size::integrate {rate value duration low high} {
     set step [expr {$duration / $steps}]
     set time 0.0
     set energy 0.0
-    for {set count 0} {$count < 4000 && $time < $duration * (1 - 1e-9)} {incr count} {
+    for {set count 0} {$time < $duration * (1 - 1e-9)} {incr count} {
+        if {$count >= 4000} {
+            zarin::fail "a boost node did not reach the end of its half period in 4000 steps"
+        }
         lassign [{*}$rate $value] slope power
         set dt [expr {min($step, $duration - $time)}]
         if {abs($slope) * $dt > 0.02} {
@@ -456,6 +546,70 @@ proc zarin::size::droop_n {context design vdd total shifts island} {
 proc zarin::size::reset_n {context design vdd total shifts xn} {
     set on [current $context $design MRN $vdd [expr {$vdd - $xn}] $shifts]
     list [expr {$on / $total}] [expr {$on * ($vdd - $xn)}]
+}
+
+# MUP lifts GP to VDD while IN is high, its gate INB at VSS
+proc zarin::size::lift_p {context design vdd total shifts gp} {
+    set on [current $context $design MUP $vdd [expr {$vdd - $gp}] $shifts]
+    list [expr {$on / $total}] [expr {$on * ($vdd - $gp)}]
+}
+
+# GN after IN falls. XN is kicked down at once, and GN follows it only
+# through MTN until INB, rising at its own rate, turns MTN off, so GN is
+# left above XN.
+proc zarin::size::follow_n {context design vdd total rate dip held xn shifts} {
+    variable edge
+    set gn $held
+    set time 0.0
+    set span [expr {$edge + ($rate > 0 ? ($vdd + $dip) / $rate : 0.0)}]
+    set step [expr {$span / 24}]
+    for {set count 0} {$count < 24} {incr count} {
+        set middle [expr {$time + $step / 2}]
+        if {$middle < $edge} {
+            set inb [expr {-$dip * $middle / $edge}]
+        } else {
+            set inb [expr {min($vdd, $rate * ($middle - $edge) - $dip)}]
+        }
+        set flow [current $context $design MTN [expr {$gn - $inb}] [expr {$gn - $xn}] $shifts]
+        set dt $step
+        if {$flow * $dt / $total > 0.02} {
+            set dt [expr {0.02 * $total / $flow}]
+        }
+        set gn [expr {max($xn, $gn - $flow * $dt / $total)}]
+        set time [expr {$time + $dt}]
+        if {$time >= $span} {
+            break
+        }
+    }
+    return $gn
+}
+
+# While IN is low, MDN (gate INB) empties GN and MRN (gate GN) resets XN
+# only as GN falls. At 0.3 V MDN takes most of the half period, so XN ends
+# short of VDD and GN above VSS, and both are carried to the next edge.
+proc zarin::size::low_phase {context design vdd total_x total_g inb xn gn duration shifts} {
+    variable steps
+    set c [list $context $design]
+    set step [expr {$duration / $steps}]
+    set time 0.0
+    for {set count 0} {$time < $duration * (1 - 1e-9)} {incr count} {
+        if {$count >= 4000} {
+            zarin::fail "the low phase of XN and GN did not reach the end of the half period in 4000 steps"
+        }
+        set up [current {*}$c MRN [expr {$vdd - $gn}] [expr {$vdd - $xn}] $shifts]
+        set down [current {*}$c MDN $inb $gn $shifts]
+        set slope_x [expr {$up / $total_x}]
+        set slope_g [expr {-$down / $total_g}]
+        set dt [expr {min($step, $duration - $time)}]
+        set fastest [expr {max(abs($slope_x), abs($slope_g))}]
+        if {$fastest * $dt > 0.02} {
+            set dt [expr {0.02 / $fastest}]
+        }
+        set xn [expr {min($vdd, $xn + $slope_x * $dt)}]
+        set gn [expr {max(0.0, $gn + $slope_g * $dt)}]
+        set time [expr {$time + $dt}]
+    }
+    return [list $xn $gn]
 }
 
 # MRP pulls XP to VSS from either side, its source being the lower terminal
@@ -501,13 +655,24 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
     set middle [expr {$vdd / 2}]
     dict with nodes {}
     set begin $out
-    for {set count 0} {$count < 4000} {incr count} {
+    set previous [list $time $out]
+    for {set count 0} {1} {incr count} {
         if {$sense eq "rise" ? $out <= $middle : $out >= $middle} {
+            lassign $previous before_time before_out
+            if {$out != $before_out} {
+                set time [expr {$before_time + ($time - $before_time) * ($middle - $before_out) / ($out - $before_out)}]
+            }
             break
         }
         if {$time >= $half} {
             break
         }
+        if {$count >= 4000} {
+            zarin::fail [format "the %s edge of IN did not reach the crossing of OUT or the end of the half period\
+                in 4000 steps (%.3g ns: OUT %.3f, XN %.3f, GN %.3f, INB %.3f, XP %.3f, GP %.3f V)" \
+                $sense [expr {$time * 1e9}] $out $xn $gn $inb $xp $gp]
+        }
+        set previous [list $time $out]
         set share [expr {min(1.0, $time / $edge)}]
         set clock [expr {$sense eq "rise" ? $vdd * $share : $vdd * (1 - $share)}]
 
@@ -531,20 +696,35 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         set pull_up [current {*}$c MP [expr {$vdd - $gp}] [expr {$vdd - $out}] $shifts]
         set opposing [expr {$sense eq "rise" ? $pull_up : $pull_down}]
 
+        # The charge of a transfer switch is moved after the step, no further
+        # than the level at which its two sides meet, and it limits the step
+        # only while the sides are more than 20 mV apart. A step held to
+        # 20 mV on it makes the two sides chatter about that level for
+        # thousands of steps.
         set slopes [dict create \
             out [expr {($pull_up - $pull_down) / $cload}] \
-            xn  [expr {-$to_gn / [dict get $caps xn]}] \
-            gn  [expr {($to_gn - [current {*}$c MDN $inb $gn $shifts]) / [dict get $caps gn]}] \
+            gn  [expr {-[current {*}$c MDN $inb $gn $shifts] / [dict get $caps gn]}] \
             inb [expr {([current {*}$c MIP [expr {$vdd - $clock}] [expr {$vdd - $inb}] $shifts]
                        - [current {*}$c MIN $xn $inb $shifts]) / [dict get $caps inb.$sense]}] \
-            xp  [expr {($mrp - $to_gp) / [dict get $caps xp]}] \
-            gp  [expr {($to_gp + [current {*}$c MUP [expr {$vdd - $inb}] [expr {$vdd - $gp}] $shifts])
-                       / [dict get $caps gp]}]]
+            xp  [expr {$mrp / [dict get $caps xp]}] \
+            gp  [expr {[current {*}$c MUP [expr {$vdd - $inb}] [expr {$vdd - $gp}] $shifts] / [dict get $caps gp]}]]
+        # GN, XP and GP relax towards VSS, VSS and VDD through MDN, MRP and
+        # MUP. Each is stepped as an exponential, which cannot overshoot, and
+        # limits the step only while it is more than 20 mV from its rail.
+        set targets [dict create gn 0.0 xp 0.0 gp $vdd]
         set fastest 0.0
         dict for {name slope} $slopes {
+            if {[dict exists $targets $name] && abs([set $name] - [dict get $targets $name]) <= 0.02} {
+                continue
+            }
             set fastest [expr {max($fastest, abs($slope))}]
         }
-        set step [expr {$time < $edge ? $edge / 20 : 4e-9}]
+        foreach {from to flow} [list xn gn $to_gn xp gp $to_gp] {
+            if {abs([set $from] - [set $to]) > 0.02} {
+                set fastest [expr {max($fastest, abs($flow) / [dict get $caps $from], abs($flow) / [dict get $caps $to])}]
+            }
+        }
+        set step [expr {$time < $edge ? $edge / 20 : 20e-9}]
         if {$fastest * $step > 0.02} {
             set step [expr {0.02 / $fastest}]
         }
@@ -557,7 +737,25 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         set moved [expr {$time < $edge ? $sign * $vdd * $step / $edge : 0.0}]
         set before $inb
         dict for {name slope} $slopes {
+            if {[dict exists $targets $name]} {
+                set gap [expr {[set $name] - [dict get $targets $name]}]
+                if {$gap * $slope < 0} {
+                    set $name [expr {[dict get $targets $name] + $gap * exp($slope * $step / $gap)}]
+                    continue
+                }
+            }
             set $name [expr {[set $name] + $slope * $step}]
+        }
+        foreach {from to flow} [list xn gn $to_gn xp gp $to_gp] {
+            set first [dict get $caps $from]
+            set second [dict get $caps $to]
+            set moved_charge [expr {$flow * $step}]
+            set meet [expr {([set $from] - [set $to]) * $first * $second / ($first + $second)}]
+            if {abs($moved_charge) > abs($meet)} {
+                set moved_charge $meet
+            }
+            set $from [expr {[set $from] - $moved_charge / $first}]
+            set $to [expr {[set $to] + $moved_charge / $second}]
         }
         lassign [dict get $caps $sense] kick_n kick_p
         set xn [expr {$xn + $moved * $kick_n / $vdd}]
@@ -797,24 +995,38 @@ proc zarin::size::contexts {kit folder names} {
     return $contexts
 }
 
-# the conditions of every check, as lists of label, corner, supply and limit
+# The conditions of every check, as lists of label, corner, supply and
+# limit. Each check runs at the supply of its row and at the requested one.
+# Below the delay row's supply the specification sets only the yield row, so
+# there the delay check takes the yield row's delay limit at the typical
+# corners and the yield corner, and a hold takes the yield row's swing band.
+# The other corners at such a supply are crossings, outside the checks.
 proc zarin::size::conditions {limits vdd} {
     variable delay_margin
     set checks {}
-    foreach name [dict get $limits delay.corners] {
-        lappend checks [list delay $name [dict get $limits supply.$name] \
-            [expr {(1 - $delay_margin) * [dict get $limits delay] * 1e-9}]]
-    }
+    set row_supply [dict get $limits supply.tt_27]
     set yield_at [dict get $limits yield.at]
-    foreach name [dict get $limits yield.corners] {
-        lappend checks [list yield $name [dict get $yield_at vdd] [dict get $yield_at delay_limit]]
+    foreach supply [lsort -unique -real [list $row_supply $vdd]] {
+        if {$supply < $row_supply} {
+            set limit [dict get $yield_at delay_limit]
+            set names [lsort -unique [concat [dict get $limits energy.corners] [dict get $limits yield.corners]]]
+        } else {
+            set limit [expr {[dict get $limits delay] * 1e-9}]
+            set names [dict get $limits delay.corners]
+        }
+        foreach name $names {
+            set at [expr {$supply == $row_supply ? [dict get $limits supply.$name] : $supply}]
+            lappend checks [list delay $name $at [expr {(1 - $delay_margin) * $limit}]]
+        }
     }
-    # OUT held within the swing row's band at the row's own supply, and
-    # within the yield row's band at any other requested supply
+    foreach name [dict get $limits yield.corners] {
+        foreach supply [lsort -unique -real [list [dict get $yield_at vdd] $vdd]] {
+            lappend checks [list yield $name $supply [dict get $yield_at delay_limit]]
+        }
+    }
     set holds {}
-    set row_supply [dict get $limits supply.ff_85]
     foreach supply [lsort -unique -real [list $vdd $row_supply]] {
-        if {$supply == $row_supply} {
+        if {$supply >= $row_supply} {
             set band [expr {1 - [dict get $limits swing] / 100.0}]
         } else {
             set band [expr {1 - [dict get $yield_at swing_limit]}]
@@ -985,26 +1197,32 @@ proc zarin::size::evaluate {kit contexts design vdd cload fclk limits checks hol
     set failed {}
     set corners {}
 
-    # delay row and yield row
+    # delay row and yield row, at each supply
     set delays {}
+    set delay_limits {}
     foreach check $checks {
         lassign $check label name supply limit
         set figures [model [dict get $contexts $name] $design $supply $cload $fclk]
+        set at [format %.2f $supply]
         if {$label eq "delay"} {
-            dict set corners $name $figures
-            lappend delays $name [dict get $figures delay]
-            set delay_limit $limit
+            dict set corners $name@$at $figures
+            dict lappend delays $at $name [dict get $figures delay]
+            dict set delay_limits $at $limit
         } else {
             set value [expr {[dict get $figures delay] * [dict get $spread factor]}]
-            set row [list yield "$name [format %.2f $supply] V, delay times [format %.2f [dict get $spread factor]] for mismatch" \
+            lappend rows [list yield "$name $at V, delay times [format %.2f [dict get $spread factor]] for mismatch" \
                 $value $limit s max]
-            lappend rows $row
-            dict set corners yield $figures
+            dict set corners yield@$at $figures
             dict set corners yield_margin $spread
         }
     }
-    lassign [worst $delays] name value
-    set rows [linsert $rows 0 [list delay "worst of [llength [dict get $limits delay.corners]] corners ($name), 20 % margin" $value $delay_limit s max]]
+    set first {}
+    dict for {at pairs} $delays {
+        lassign [worst $pairs] name value
+        lappend first [list delay "worst of [expr {[llength $pairs] / 2}] corners at $at V ($name), 20 % margin" \
+            $value [dict get $delay_limits $at] s max]
+    }
+    set rows [concat $first $rows]
 
     # boost held for half a period of the requested clock
     foreach hold $holds {
@@ -1029,6 +1247,17 @@ proc zarin::size::evaluate {kit contexts design vdd cload fclk limits checks hol
         }
     }
     lappend rows [list stress "$stress_at [format %.2f [dict get $limits stress.at vdd]] V" $stress [dict get $limits stress] V max]
+    if {$vdd != [dict get $limits stress.at vdd]} {
+        set stress 0.0
+        foreach name [dict get $limits stress.corners] {
+            set figures [model [dict get $contexts $name] $design $vdd $cload $fclk]
+            if {[dict get $figures stress] > $stress} {
+                set stress [dict get $figures stress]
+                set stress_at $name
+            }
+        }
+        lappend rows [list stress "$stress_at [format %.2f $vdd] V" $stress [dict get $limits stress] V max]
+    }
 
     foreach row $rows {
         lassign $row label about value limit unit sense
@@ -1106,7 +1335,7 @@ proc zarin::size::command {args} {
     if {[lindex $args 0] ne "driver"} {
         zarin::fail "unknown block '[lindex $args 0]' (zarin size sizes: driver)"
     }
-    set options [dict create -kit sky130A -o "" -tables build/char \
+    set options [dict create -kit sky130A -o "" -tables [zarin::char::default_folder] \
         -limits [file join $root signoff driver.limits.toml]]
     set given {}
     set words [lrange $args 1 end]
@@ -1127,18 +1356,49 @@ proc zarin::size::command {args} {
             zarin::fail "$option is required"
         }
     }
-    set vdd   [zarin::units::parse [dict get $options -vdd] V -vdd]
-    set cload [zarin::units::parse [dict get $options -cload] F -cload]
-    set fclk  [zarin::units::parse [dict get $options -fclk] Hz -fclk]
-    if {$vdd < 0.3 || $vdd > 0.6} {
-        zarin::fail "-vdd [dict get $options -vdd] lies outside 0.3 V to 0.6 V"
+
+    # supported requests
+    set ranges {
+        -vdd    {0.3      0.6    V    {0.3 V}    {0.6 V}}
+        -cload  {100e-15  1e-9   F    {100 fF}   {1 nF}}
+        -fclk   {1e3      10e6   Hz   {1 kHz}    {10 MHz}}
     }
-    if {$cload <= 0} {
-        zarin::fail "-cload [dict get $options -cload] must be above zero"
+    set request {}
+    dict for {option range} $ranges {
+        lassign $range low high unit from to
+        set text [dict get $options $option]
+        set value [zarin::units::parse $text $unit $option]
+        if {$value < $low * (1 - 1e-9) || $value > $high * (1 + 1e-9)} {
+            zarin::fail "$option $text lies outside $from to $to (read as [zarin::units::format $value $unit])"
+        }
+        dict set request $option $value
     }
-    if {$fclk <= 0} {
-        zarin::fail "-fclk [dict get $options -fclk] must be above zero"
+    set vdd   [dict get $request -vdd]
+    set cload [dict get $request -cload]
+    set fclk  [dict get $request -fclk]
+
+    # The params path is tried before the search, so that a folder or an
+    # unwritable place fails at once. A probe file is written because the
+    # permission bits do not stop root.
+    set target [dict get $options -o]
+    if {$target ne ""} {
+        if {[file isdirectory $target]} {
+            zarin::fail "-o $target is a folder, where a params file is expected (for example [file join $target zd_driver.params])"
+        }
+        set folder [file dirname [file normalize $target]]
+        while {![file exists $folder]} {
+            set folder [file dirname $folder]
+        }
+        if {![file isdirectory $folder]} {
+            zarin::fail "-o $target cannot be written, $folder is not a folder"
+        }
+        set probe [file join $folder .zarin[pid].probe]
+        if {[catch {close [open $probe w]}]} {
+            zarin::fail "-o $target cannot be written, $folder is not writable"
+        }
+        file delete $probe
     }
+
     set kit [zarin::kit::resolve [dict get $options -kit]]
     foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
         zarin::kit::device $kit $device
@@ -1148,9 +1408,11 @@ proc zarin::size::command {args} {
     set result [search $kit [dict get $options -tables] $vdd $cload $fclk $limits]
     dict set result kit [dict get $kit name]
     puts -nonewline [report $result]
-    if {[dict get $options -o] ne ""} {
-        zarin::ngspice::write_file [dict get $options -o] [params $result]
-        puts "params written to [dict get $options -o]"
+    if {$target ne ""} {
+        if {[catch {zarin::ngspice::write_file $target [params $result]} message]} {
+            zarin::fail "cannot write -o $target: $message"
+        }
+        puts "params written to $target"
     }
     return $result
 }
