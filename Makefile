@@ -89,8 +89,8 @@ clean:
 # ----------------------------------------------------------------------------
 # Written from the last sign-off run in build/signoff/driver, the first
 # cell's values in doc/runs/first-cell.csv and the capacitance-only values in
-# doc/runs/c-only.csv, and from build/agreement.txt and build/zd_driver.params
-# of the same CI run. RUN names the run.
+# doc/runs/c-only.csv, and from build/agreement.txt, build/zd_driver.params
+# and build/sized-check/table.txt of the same CI run. RUN names the run.
 SPEC   := build/signoff/driver/spec
 LIMITS := signoff/driver.toml
 PRINT  := tclsh doc/printed.tcl -run "$(RUN)" -limits $(LIMITS)
@@ -111,6 +111,7 @@ tables:
 	$(PRINT) $(SPEC)/stress vmax_v vfwd_v vxp_v vxn_v vwell_v restart_low_ns restart_high_ns > doc/tables/stress.rst
 	$(PRINT) $(SPEC)/hold   hold_high_us hold_low_us fmin_khz > doc/tables/hold.rst
 	cp build/agreement.txt doc/runs/agreement.txt
+	cp build/sized-check/table.txt doc/runs/sized-check.txt
 	cp build/zd_driver.params doc/runs/zd_driver.params
 	tclsh doc/sizing.tcl -run "$(RUN)" -values doc/runs/rc.csv \
 	  -params doc/runs/zd_driver.params -params-run "$(RUN)" > doc/tables/sizing.rst

@@ -300,8 +300,15 @@ list under which it stays open.
        per micron at ss 27 C, where the table gives 1.04 to 1.18 (review of
        the model change).
      - medium
-     - Not built.
-     - ``zarin:agreement:40p:yield:rise`` and the other yield-corner rises.
+     - The bin is taken from the total width: the operating point of a
+       23.7 um pfet in five fingers and in four, at ss 27 C and VSG 0.3 V,
+       carries 1.119 and 1.110 times the 5 um current per micron, where
+       the single-finger ratio at 4.74 um is 1.063. The reviewer's 0.79 to
+       0.91 was not reproduced. Devices of more than one finger now take
+       their ratio from a table of four-finger devices (3 um to 6.25 um a
+       finger), which gives 1.110 at that point.
+     - ``char-8.1``, ``char-8.6`` (the five-finger operating point against
+       the four-finger table, within 2 %) and ``char-8.7``.
    * - 27
      - The checks below 0.4 V refuse every 0.3 V request at ss -20 C, a
        corner at which no row of the specification is set, and the refusal
@@ -309,8 +316,11 @@ list under which it stays open.
        change).
      - medium
      - Below 0.4 V the delay check takes only the typical corners and the
-       yield corner. The refusal that names the width cap is still open.
-     - ``size-12.2``, ``zarin:agreement:10p_0.3v:all:all``.
+       yield corner, and a refusal at the width cap names the checks that
+       widened MN and MP.
+     - ``size-12.2``, ``size-14.1`` (10 pF at 0.3 V is refused, widened by
+       the hold at ff 85 C and the falls at ss 27 C, ss -20 C and tt -20 C),
+       ``zarin:agreement:10p_0.3v:all:all``.
    * - 28
      - Model bins end inside the width grid, so the pfet ratio drops from
        1.590 at 0.55 um to 1.425 at 0.56 um at VSG 0.3 V (review of the

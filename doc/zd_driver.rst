@@ -248,16 +248,25 @@ operating point of the schematic with IN low within 0.1 % (test
 5.6 Minimum supply
 ------------------
 
-The vmin bench steps VDD down from 0.6 V in 10 mV steps, at most 36, each a
-six-cycle transient from the zero state in one ngspice process, and prints
-the lowest supply before the first one that misses 500 ns or 90 %. The
-figures are listed below.
+The vmin bench searches VDD between 0.2 V and 0.6 V by bisection on a 10 mV
+grid. It simulates 0.6 V and 0.2 V first, then halves the interval until
+the passing supply and the failing one 10 mV below it have both been
+simulated, at most eight six-cycle transients from the zero state in one
+ngspice process. A supply passes when it meets 500 ns and 90 %. The
+bisection assumes that passing is monotonic in VDD. The downward sweep of
+earlier runs needed no such assumption. Both benches were run with
+``signoff sim`` on the same cell, on its schematic and on its extracted
+netlist, and gave the same three figures on each, with every supply that
+both simulated printing the same line. The bisection simulated 21
+supplies where the sweep simulated 90 on the extracted netlist. The figures
+are listed below.
 
 .. include:: tables/vmin.rst
 
 The lowest supply is 0.26 V at tt 27 C, 0.37 V at ss -20 C and 0.33 V at
 ff 85 C (0.27 V, 0.37 V and 0.33 V in the first cell). A supply of 0.61 V
-would mean that no step passed, and 0.25 V that every step did. At ss -20 C the driver passes the mc bench at its minimum supply
+would mean that 0.6 V failed, and 0.2 V that 0.2 V passed. At ss -20 C the
+driver passes the mc bench at its minimum supply
 and fails it 10 mV lower on the schematic (test ``vmin-4.1``).
 
 5.7 Terminal stress and junction bias

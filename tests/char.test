@@ -548,14 +548,14 @@ test char-7.2 {pfet Cgg at 1.2 V drive is Cox L within 30 % at tt 27 C} -body {
 
 # The operating point deck is written here by hand, apart from the tool's
 # own deck, with the pfet's source at 0 V and its gate and drain below.
-proc chartest::operating_point {device vgs vds {width 5} {corner tt} {temp 27}} {
+proc chartest::operating_point {device vgs vds {width 5} {corner tt} {temp 27} {fingers 1}} {
     variable scratch
     variable kit
     set model sky130_fd_pr__$device
     set sign [expr {[string match p* $device] ? -1 : 1}]
     set lines [list "* char.test operating point of $device"]
     lappend lines {*}[zarin::kit::model_lines $kit $corner] ".temp $temp"
-    lappend lines "xm drain gate 0 0 $model L=0.35 W=$width nf=1 ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}]\
+    lappend lines "xm drain gate 0 0 $model L=0.35 W=$width nf=$fingers ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}]\
 pd=[expr {2 * ($width + 0.29)}] ps=[expr {2 * ($width + 0.29)}] nrd=[expr {0.29 / $width}] nrs=[expr {0.29 / $width}] sa=0 sb=0 sd=0 mult=1"
     lappend lines "vdrain drain 0 [expr {$sign * $vds}]" "vgate gate 0 [expr {$sign * $vgs}]"
     lappend lines .control op "print i(vdrain)" .endc .end
@@ -626,16 +626,32 @@ file delete -force $chartest::scratch
 # that finger over one of the 5 um device, at the bias where the ratio is
 # largest in the sized drivers (a pfet near 2.5 um at ss -20 C).
 
-test char-8.1 {the width table of every device and corner loads} -body {
+test char-8.1 {the width tables of every device and corner load} -body {
     set counts {}
     foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
         foreach entry [zarin::kit::all_corners] {
-            set table [chartest::table $device wid {*}$entry]
-            dict incr counts wid:[llength [dict get $table axis]]x[llength [dict get $table columns]]
+            foreach kind {wid wim} {
+                set table [chartest::table $device $kind {*}$entry]
+                dict incr counts $kind:[llength [dict get $table axis]]x[llength [dict get $table columns]]
+            }
         }
     }
     set counts
-} -result {wid:181x17 18}
+} -result {wid:181x17 18 wim:181x7 18}
+
+test char-8.6 {the five-finger pfet of 23.7 um at VSG 0.3 V, ss 27 C, reads its operating point within 2 %} -body {
+    set single [chartest::table pfet_01v8_lvt wid ss 27]
+    set ratios [zarin::char::width_ratios [chartest::table pfet_01v8_lvt wim ss 27] 4.74 $single]
+    set ratio [lindex $ratios [lsearch -real -exact [dict get $single axis] 0.3]]
+    set reference [expr {[chartest::operating_point pfet_01v8_lvt 0.3 0.2 23.7 ss 27 5]
+                       / [chartest::operating_point pfet_01v8_lvt 0.3 0.2 5 ss 27]}]
+    chartest::near $ratio $reference 0.02
+} -result ok
+
+test char-8.7 {a four-finger table needs the single-finger table as its reference} -body {
+    catch {zarin::char::width_ratios [chartest::table pfet_01v8_lvt wim] 4.0 [chartest::table pfet_01v8_lvt cgg]} message
+    set message
+} -match glob -result {* is a cgg table, where a wid table is needed}
 
 test char-8.2 {the 2.5 um pfet ratio at VSG 0.4 V, ss -20 C, is the operating points' within 2 %} -body {
     set table [chartest::table pfet_01v8_lvt wid ss -20]

@@ -352,4 +352,45 @@ test size-12.4 {a request above the rows' supply is held to the delay and swing 
         [lmap hold $holds {format %.2f [lindex $hold 3]}]
 } -result {10 80 {0.05 0.05}}
 
+# ----------------------------------------------------------------------------
+# Wiring against the extracted drawn driver
+# ----------------------------------------------------------------------------
+# The wiring estimate is fitted per net on the drawn cell's extraction, and
+# checked here by the delay that it gives: the model of the drawn driver
+# with wiring against the delay row of the sign-off run at ss -20 C, where
+# the wiring adds about 23 ns to the rise. Without the wiring the model is
+# about 20 % short there, so 5 % catches a lost net.
+
+test size-13.1 {the drawn driver with wiring meets the sign-off delay at ss -20 C within 5 %} -body {
+    set signed ""
+    foreach line [split [zarin::ngspice::read_file [file join $sizetest::root doc runs rc.csv]] \n] {
+        if {[regexp {^delay,ss_m20 [^,]*,([^,]+),ns,layout} $line -> value]} {
+            set signed $value
+        }
+    }
+    set kit [zarin::kit::resolve sky130A]
+    set context [zarin::size::corner $kit [file join $sizetest::root build char] ss -20]
+    set model [expr {[dict get [zarin::size::model $context [zarin::size::drawn_design] 0.4 10e-12 160e3] delay] * 1e9}]
+    list [expr {$signed ne ""}] [expr {abs($model / $signed - 1) < 0.05}]
+} -result {1 1}
+
+test size-13.2 {the wiring of the drawn cell on XN and INB is the extraction's within 10 %} -body {
+    set wires [zarin::size::wiring [zarin::size::drawn_design]]
+    list [expr {abs([dict get $wires xn] / 13.6e-15 - 1) < 0.1}] [expr {abs([dict get $wires inb] / 11.1e-15 - 1) < 0.1}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Refusal at the width cap
+# ----------------------------------------------------------------------------
+# 10 pF at 0.3 V and 160 kHz is refused (case 10p_0.3v of the agreement);
+# the refusal names the checks that widened MN and MP, not only the cap.
+
+test size-14.1 {a refusal at the width cap names the checks that widened the devices} -body {
+    lassign [sizetest::zarin size driver -vdd 0.3 -cload 10p -fclk 160k] code output
+    set line [lsearch -inline [split $output \n] {zarin size: no size meets*}]
+    list $code [string match {*MN or MP wider than 2000.0 um, widened by *} $line] \
+        [string match {*hold ff_85 0.30 V 160 kHz, hold_inb*} $line] \
+        [string match {*yield ss_27 0.30 V, fall*} $line]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -14,7 +14,8 @@ namespace eval zarin::agreement {
     variable tolerance 0.25
 
     # The corners of each case. The worst corner is the slowest of the delay
-    # check at the case's supply, and the yield corner is ss 27 C at the
+    # check at the case's supply, of its nine corners at 0.4 V and of its
+    # typical and yield corners below, and the yield corner is ss 27 C at the
     # yield row's supply with nominal devices.
     variable roles {typical worst yield hot}
 }
@@ -30,17 +31,7 @@ proc zarin::agreement::command {args} {
         -tables [zarin::char::default_folder] -pending [file join $root signoff pending] \
         -bench [file join $root benches tran.spice] \
         -limits [file join $root signoff driver.limits.toml] -runs build/agreement]
-    while {[llength $args]} {
-        set args [lassign $args option]
-        if {![dict exists $options $option]} {
-            zarin::fail "unknown option '$option'"
-        }
-        if {![llength $args]} {
-            zarin::fail "$option needs a value"
-        }
-        set args [lassign $args value]
-        dict set options $option $value
-    }
+    set options [zarin::options $options $args]
     set jobs [dict get $options -j]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         zarin::fail "-j '$jobs' must be a whole number of at least 1"
@@ -118,9 +109,14 @@ proc zarin::agreement::command {args} {
 # drive to spare.
 
 proc zarin::agreement::points {contexts design limits vdd cload fclk} {
+    variable roles
     lassign [zarin::size::conditions $limits $vdd] checks holds
     set delays {}
-    foreach name [dict get $limits delay.corners] {
+    foreach check $checks {
+        lassign $check label name supply
+        if {$label ne "delay" || abs($supply - $vdd) > 1e-9} {
+            continue
+        }
         set figures [zarin::size::model [dict get $contexts $name] $design $vdd $cload $fclk]
         lappend delays $name [dict get $figures delay]
     }
@@ -128,7 +124,7 @@ proc zarin::agreement::points {contexts design limits vdd cload fclk} {
     set yield_at [dict get $limits yield.at]
     set band [lindex [lsearch -inline -index 2 -real $holds $vdd] 3]
     set points {}
-    foreach role {typical worst yield hot} name [list tt_27 $worst [lindex [dict get $limits yield.corners] 0] ff_85] \
+    foreach role $roles name [list tt_27 $worst [lindex [dict get $limits yield.corners] 0] ff_85] \
             supply [list $vdd $vdd [dict get $yield_at vdd] $vdd] {
         set figures [zarin::size::model [dict get $contexts $name] $design $supply $cload $fclk {} $band]
         set point [dict create role $role corner $name vdd $supply fall [dict get $figures fall] \

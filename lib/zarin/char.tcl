@@ -28,6 +28,12 @@ namespace eval zarin::char {
     variable wid_vds    0.2
     variable wid_widths {0.42 0.55 0.7 0.84 1 1.25 1.5 2 2.5 3 3.5 4 4.5 5 5.5 6.25 7}
 
+    # ngspice takes the model bin of a device with several fingers from its
+    # total width, so those devices get columns of their own, four fingers
+    # each, which puts every one of them in the widest bin.
+    variable wim_fingers 4
+    variable wim_widths  {3 3.5 4 4.5 5 5.5 6.25}
+
     # Capacitance measures
     variable frequency 1e6
     variable mim_sides {10 30}
@@ -40,7 +46,7 @@ namespace eval zarin::char {
     # A forward bias up to this value is read as zero reverse bias.
     variable forward   0.1
 
-    variable units     {id A/um cgg F/um cj F/um wid A/um}
+    variable units     {id A/um cgg F/um cj F/um wid A/um wim A/um}
     variable tolerance 1e-9
     variable number    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -123,6 +129,8 @@ proc zarin::char::identity {kit device length corner temp kind} {
     variable cj_vr
     variable wid_vds
     variable wid_widths
+    variable wim_fingers
+    variable wim_widths
 
     if {![dict exists $units $kind]} {
         zarin::fail "unknown table kind '$kind' (expected one of [join [dict keys $units] {, }])"
@@ -152,6 +160,12 @@ proc zarin::char::identity {kit device length corner temp kind} {
             dict set header vds $wid_vds
             dict set header widths $wid_widths
         }
+        wim {
+            dict set header nf $wim_fingers
+            dict set header vgs $id_vgs
+            dict set header vds $wid_vds
+            dict set header widths $wim_widths
+        }
     }
     dict set header unit [dict get $units $kind]
     return $header
@@ -162,7 +176,7 @@ proc zarin::char::header_keys {kind} {
     if {$kind eq "cj"} {
         return [list {*}$keys vr ad pd unit ca cp cgd]
     }
-    if {$kind eq "wid"} {
+    if {$kind in {wid wim}} {
         return [list {*}$keys vgs vds widths unit]
     }
     return [list {*}$keys vgs vds unit]
@@ -276,7 +290,7 @@ proc zarin::char::plan {args} {
                 model [dict get $models $device model] \
                 folder [file join $folder run [dict get $kit name] \
                     [run_name $device $length $corner $temp]]]
-            foreach kind {id cgg cj wid} {
+            foreach kind {id cgg cj wid wim} {
                 dict set run tables $kind [table_path $folder $kit $device $length $corner $temp $kind]
             }
             dict set run deck [deck $kit $run $length]
@@ -357,6 +371,8 @@ proc zarin::char::deck {kit run length} {
     variable mim_sides
     variable wid_vds
     variable wid_widths
+    variable wim_fingers
+    variable wim_widths
 
     set device [dict get $run device]
     set corner [dict get $run corner]
@@ -397,6 +413,21 @@ proc zarin::char::deck {kit run length} {
             lappend lines "vwidth$index dwidth$index 0 dc $wid_vds"
         }
     }
+    set index 0
+    foreach finger $wim_widths {
+        incr index
+        set total [number [expr {$finger * $wim_fingers}]]
+        set side [number [expr {($wim_fingers / 2) * $finger * $diffusion}]]
+        set edge [number [expr {2 * ($wim_fingers / 2) * ($finger + $diffusion)}]]
+        set squares [number [expr {$diffusion / $finger}]]
+        lappend lines "xfingers$index dfingers$index gwidth 0 0 $model L=[number $length] W=$total nf=$wim_fingers\
+            ad=$side as=$side pd=$edge ps=$edge nrd=$squares nrs=$squares sa=0 sb=0 sd=0 mult=1"
+        if {[dict get $run polarity] eq "p"} {
+            lappend lines "vfingers$index 0 dfingers$index dc $wid_vds"
+        } else {
+            lappend lines "vfingers$index dfingers$index 0 dc $wid_vds"
+        }
+    }
     lappend lines ""
 
     # sources
@@ -430,6 +461,12 @@ proc zarin::char::deck {kit run length} {
     foreach finger $wid_widths {
         incr index
         lappend lines "let idw = abs(i(vwidth$index)) / [number $finger]" "wrdata wid_$index.txt idw"
+    }
+    set index 0
+    foreach finger $wim_widths {
+        incr index
+        lappend lines "let idm = abs(i(vfingers$index)) / [number [expr {$finger * $wim_fingers}]]" \
+            "wrdata wim_$index.txt idm"
     }
     lappend lines "destroy all"
 
@@ -486,6 +523,7 @@ proc zarin::char::collect {kit run length} {
     variable cj_vr
     variable mim_sides
     variable wid_widths
+    variable wim_widths
 
     set folder [dict get $run folder]
     set device [dict get $run device]
@@ -506,30 +544,12 @@ proc zarin::char::collect {kit run length} {
     lappend names csmall clarge cgd
     set figures [zarin::ngspice::figures [zarin::ngspice::read_file $log] $names $log]
 
-    # ID
+    # ID, and ID over finger widths of one finger (wid) and of four (wim)
     set drives [grid $id_vgs]
-    set columns {}
-    for {set index 1} {$index <= [llength $id_vds]} {incr index} {
-        lappend columns [sweep [file join $folder id_$index.txt] $drives]
+    foreach {kind axis} [list id $id_vds wid $wid_widths wim $wim_widths] {
+        set header [identity $kit $device $length $corner $temp $kind]
+        dict set texts $kind [sweep_table $folder $kind $header $drives $axis]
     }
-    set rows {}
-    foreach vgs $drives row [transpose $columns] {
-        lappend rows [list $vgs {*}[lmap value $row {cell $value}]]
-    }
-    set header [identity $kit $device $length $corner $temp id]
-    dict set texts id [table_text $header [list vgs {*}$id_vds] $rows]
-
-    # ID over finger widths
-    set columns {}
-    for {set index 1} {$index <= [llength $wid_widths]} {incr index} {
-        lappend columns [sweep [file join $folder wid_$index.txt] $drives]
-    }
-    set rows {}
-    foreach vgs $drives row [transpose $columns] {
-        lappend rows [list $vgs {*}[lmap value $row {cell $value}]]
-    }
-    set header [identity $kit $device $length $corner $temp wid]
-    dict set texts wid [table_text $header [list vgs {*}$wid_widths] $rows]
 
     # Cgg
     set rows {}
@@ -566,6 +586,20 @@ proc zarin::char::collect {kit run length} {
     dict set texts cj [table_text $header {vr cdd cjd} $rows]
 
     return $texts
+}
+
+# One table of drain current from the sweep files KIND_1.txt .. KIND_N.txt,
+# one file a column of AXIS, one line a drive of DRIVES.
+proc zarin::char::sweep_table {folder kind header drives axis} {
+    set columns {}
+    for {set index 1} {$index <= [llength $axis]} {incr index} {
+        lappend columns [sweep [file join $folder ${kind}_$index.txt] $drives]
+    }
+    set rows {}
+    foreach vgs $drives row [transpose $columns] {
+        lappend rows [list $vgs {*}[lmap value $row {cell $value}]]
+    }
+    return [table_text $header [list vgs {*}$axis] $rows]
 }
 
 proc zarin::char::sweep {path drives} {
@@ -697,7 +731,7 @@ proc zarin::char::read_rows {table} {
                 zarin::fail "table $path is garbled: header key $key is not a number: [dict get $header $key]"
             }
         }
-    } elseif {$kind eq "wid"} {
+    } elseif {$kind in {wid wim}} {
         set axis_name vgs
         set axis_grid [grid [dict get $header vgs]]
         set names [dict get $header widths]
@@ -909,23 +943,31 @@ proc zarin::char::mim {table} {
 # Width ratios
 # ----------------------------------------------------------------------------
 # Current per micron of one finger width over that of the 5 um device, for
-# every drive of the table. Between the swept widths ln(ID) is interpolated
-# in 1/W, the form of the kit's binning. Below 0 V of drive the ratio of 0 V
-# is kept, because there the sweep reads the simulator's gmin floor.
+# every drive of the table, from the single-finger table or, with the
+# single-finger table as the reference, from the table of four fingers.
+# Between the swept widths ln(ID) is interpolated in 1/W, the form of the
+# kit's binning. Below 0 V of drive the ratio of 0 V is kept, because there
+# the sweep reads the simulator's gmin floor.
 
-proc zarin::char::width_ratios {table finger} {
+proc zarin::char::width_ratios {table finger {single {}}} {
     variable width
     variable tolerance
-    expect $table wid
+    if {$single eq ""} {
+        expect $table wid
+        set single $table
+    } else {
+        expect $table wim
+        expect $single wid
+    }
     set widths [dict get $table columns]
     if {![string is double -strict $finger] || $finger < [lindex $widths 0] - $tolerance
             || $finger > [lindex $widths end] + $tolerance} {
         zarin::fail "finger width [number $finger] um is outside [number [lindex $widths 0]] um to\
             [number [lindex $widths end]] um of table [dict get $table path]"
     }
-    set reference [lsearch -real -exact $widths $width]
+    set reference [lsearch -real -exact [dict get $single columns] $width]
     if {$reference < 0} {
-        zarin::fail "table [dict get $table path] has no column of the [number $width] um device"
+        zarin::fail "table [dict get $single path] has no column of the [number $width] um device"
     }
     set column [expr {max(0, min([llength $widths] - 2, [lsearch -bisect -real $widths $finger]))}]
     set low [lindex $widths $column]
@@ -935,7 +977,7 @@ proc zarin::char::width_ratios {table finger} {
     set ratios {}
     set zero [lsearch -real -exact [dict get $table axis] 0.0]
     foreach vgs [dict get $table axis] below [lindex $grid $column] above [lindex $grid $column+1] \
-            base [lindex $grid $reference] {
+            base [lindex [dict get $single grid] $reference] {
         if {$below <= 0 || $above <= 0 || $base <= 0} {
             zarin::fail "table [dict get $table path] has a current at or below zero at vgs $vgs"
         }

@@ -13,18 +13,7 @@ proc zarin::netlist::command {args} {
         zarin::fail "unknown block '[lindex $args 0]' (zarin netlist writes: driver)"
     }
     set options [dict create -params build/zd_driver.params -o ""]
-    set words [lrange $args 1 end]
-    while {[llength $words]} {
-        set words [lassign $words option]
-        if {![dict exists $options $option]} {
-            zarin::fail "unknown option '$option'"
-        }
-        if {![llength $words]} {
-            zarin::fail "$option needs a value"
-        }
-        set words [lassign $words value]
-        dict set options $option $value
-    }
+    set options [zarin::options $options [lrange $args 1 end]]
 
     set path [dict get $options -params]
     set design [dict get [zarin::size::read_params $path] design]

@@ -123,7 +123,7 @@ proc zarin::size::corner {kit folder process temp} {
         name [zarin::kit::corner_name $process $temp] serial [incr serial]]
     foreach pair [lengths] {
         lassign $pair polarity size
-        foreach kind {id cgg cj wid} {
+        foreach kind {id cgg cj wid wim} {
             dict set context $polarity.$size.$kind [zarin::char::load $folder $kit \
                 ${polarity}fet_01v8_lvt $size $process $temp $kind]
         }
@@ -182,8 +182,14 @@ proc zarin::size::current {context design device drive vds {shifts {}}} {
     set key [dict get $context name]|[dict get $context serial]|$device|$size
     if {![info exists ratios($key)]} {
         lassign $size width length fingers
-        set ratios($key) [list $width [table $context $design $device id] \
-            [zarin::char::width_ratios [table $context $design $device wid] [expr {double($width) / $fingers}]]]
+        set single [table $context $design $device wid]
+        if {$fingers > 1} {
+            set factors [zarin::char::width_ratios [table $context $design $device wim] \
+                [expr {double($width) / $fingers}] $single]
+        } else {
+            set factors [zarin::char::width_ratios $single $width]
+        }
+        set ratios($key) [list $width [table $context $design $device id] $factors]
     }
     lassign $ratios($key) width table factors
     if {[dict exists $shifts $device]} {
@@ -200,8 +206,9 @@ proc zarin::size::current {context design device drive vds {shifts {}}} {
     return [expr {$width * [zarin::char::id $table $drive $vds] * $factor}]
 }
 
-# current per micron at the device's own finger width over that of the
-# tables' 5 um device
+# Current per micron at the device's own finger width over that of the
+# tables' 5 um device. A device of several fingers takes the model bin of
+# its total width in ngspice, so it reads the table of four fingers.
 proc zarin::size::ratio {context design device drive} {
     set full [current $context $design $device $drive 0.2]
     set plain [zarin::char::id [table $context $design $device id] [expr {min(max($drive, -0.6), 1.2)}] 0.2]
@@ -1095,20 +1102,45 @@ proc zarin::size::search {kit folder vdd cload fclk limits} {
 # check. Where the control part of an edge grows with the width, the steps
 # can swing about the best width, so the passing design of least energy that
 # the passes met is kept, and the passes stop once all checks pass and
-# neither width moves by more than 3 %. The mismatch margin is derived once, at the starting widths of
-# the capacitor, and kept for that capacitor, since near the limits of the
-# yield corner it moves faster than the widths converge.
+# neither width moves by more than 3 %. Within one search the mismatch
+# margin is kept, since near the limits of the yield corner it moves faster
+# than the widths converge.
+#
+# The mismatch margin is derived at the starting widths, and again at the
+# widths found. Where the second is larger, the widths are searched once
+# more with it, at most twice, since a margin derived far from the result
+# can be far off (a stalled edge gives no spread at all).
 proc zarin::size::widths {kit contexts side vdd cload fclk limits checks holds} {
-    variable widest
     set mn [expr {max(1.0, 20.0 * $cload / 1e-11)}]
     set mp [expr {2 * $mn}]
     set yield_check [lsearch -inline -index 0 $checks yield]
     set spread [spread $kit $contexts [design $mn $mp $side] $yield_check $cload $fclk $limits]
+    for {set round 0} {$round < 3} {incr round} {
+        set found [widths_at $kit $contexts $side $vdd $cload $fclk $limits $checks $holds $spread $mn $mp]
+        if {![dict get $found ok]} {
+            return $found
+        }
+        set design [dict get $found design]
+        set again [spread $kit $contexts $design $yield_check $cload $fclk $limits]
+        dict set found spread $again
+        if {[dict get $again factor] <= 1.02 * [dict get $spread factor]} {
+            return $found
+        }
+        set spread $again
+        set mn [lindex [dict get $design devices MN] 0]
+        set mp [lindex [dict get $design devices MP] 0]
+    }
+    return $found
+}
+
+proc zarin::size::widths_at {kit contexts side vdd cload fclk limits checks holds spread mn mp} {
+    variable widest
     set margin [dict get $spread factor]
     set short {}
     set floor_n 0.42
     set floor_p 0.42
     set active $checks
+    set turns [dict create mn {sense 0 power 0.7} mp {sense 0 power 0.7}]
     for {set pass 0} {$pass < 12} {incr pass} {
         set design [design $mn $mp $side]
         set scale_n 0.0
@@ -1170,10 +1202,20 @@ proc zarin::size::widths {kit contexts side vdd cload fclk limits checks holds} 
                 break
             }
         }
-        set mn [expr {max($floor_n, $mn * $scale_n ** 0.7)}]
-        set mp [expr {max($floor_p, $mp * $scale_p ** 0.7)}]
+        # A width whose step turns back halves its damping, so two checks
+        # that pull it in turn cannot keep it swinging between two sizes.
+        foreach width {mn mp} scale [list $scale_n $scale_p] floor [list $floor_n $floor_p] {
+            set sense [expr {$scale > 1 ? 1 : -1}]
+            if {[dict get $turns $width sense] == -$sense} {
+                dict set turns $width power [expr {[dict get $turns $width power] / 2}]
+            }
+            dict set turns $width sense $sense
+            set $width [expr {max($floor, [set $width] * $scale ** [dict get $turns $width power])}]
+        }
         if {$mn > $widest || $mp > $widest} {
-            set short [list [list width "MN or MP wider than $widest um" [expr {max($mn, $mp)}] $widest um max]]
+            set driving [lsort -unique [lmap row $short {string cat [lindex $row 0] " " [lindex $row 1]}]]
+            set short [list [list width "MN or MP wider than $widest um, widened by [join $driving {; }]" \
+                [expr {max($mn, $mp)}] $widest um max]]
             break
         }
     }

@@ -15,17 +15,7 @@ proc zarin::sized::command {args} {
     set options [dict create -values build/sized-check/build/signoff/driver/spec/values.csv \
         -limits [file join $root signoff driver.limits.toml] \
         -pending [file join $root signoff pending] -o build/sized-check/table.txt]
-    while {[llength $args]} {
-        set args [lassign $args option]
-        if {![dict exists $options $option]} {
-            zarin::fail "unknown option '$option'"
-        }
-        if {![llength $args]} {
-            zarin::fail "$option needs a value"
-        }
-        set args [lassign $args value]
-        dict set options $option $value
-    }
+    set options [zarin::options $options $args]
 
     set listed [listed [dict get $options -pending]]
     set rows [judge_file [dict get $options -values] [dict get $options -limits]]
