@@ -336,6 +336,64 @@ list under which it stays open.
      - low
      - Not built. The review found no figure that it decides.
      - Open, named in Section 7 of the sizing notes.
+   * - 30
+     - PW, the floating body of MRP, is lifted above VSS by the kicks of XP
+       in the first cycles, so MRP resets XP faster than the tables at
+       zero body bias give. The 40 pF rise at the yield corner read
+       241.9 ns against 130.0 ns (ratio 1.86).
+     - medium
+     - PW is a node of the model, moved by its own capacitances with XP,
+       GP, IN and INB, and a table of ID over body bias scales MRP, MTP,
+       MBX and MBS. The rows below were found by a review of this change,
+       which ran after a first version was built and was then applied.
+     - ``char-9.1`` to ``char-9.7``, ``size-15.1`` to ``size-15.3``, and
+       the yield rows of ``make agreement`` (40 pF rise 191.4 ns against
+       232.2 ns on its own sizing).
+   * - 31
+     - Half the channel of a transfer switch put on its boosted gate pulls
+       GP 30 mV to 40 mV below ngspice at the ss corners and doubles the
+       crowbar there (40 pF at ss -20 C and 0.4 V, 14.9 pJ against
+       11.1 pJ) (review of the PW change).
+     - medium
+     - Only the overlap of the switch is coupled into the gate.
+     - The yield-corner falls and the tt energies of ``make agreement``.
+   * - 32
+     - The share of PW was taken from all its moving capacitances, most of
+       them MRP's gate on IN, and applied to the slow moves of XP as well,
+       so PW ended the high phase too low at ss -20 C (20 pF at 0.35 V,
+       -0.078 V against -0.057 V) and XP reset too little (review of the
+       PW change).
+     - medium
+     - PW moves by each capacitance with its own node, the gate of MRP
+       only with IN, and the phases use the shares of XP and GP alone.
+     - ``size-15.3`` (0.158 V against 0.170 V across the first edge), and
+       the drawn driver at ss -20 C, where XP, PW and GP lie within 10 mV
+       of the bench (Section 2.5 of the sizing notes).
+   * - 33
+     - At ff 85 C and 0.6 V PW reached 0.37 V after the rising edge against
+       0.17 V in ngspice, and 0.41 V in the first cycle, past the end of
+       the body table (review of the PW change).
+     - low
+     - With row 32 the 40 pF sizing gives 0.222 V after the edge and
+       -0.133 V at the end of the low phase (ngspice -0.098 V). A bias past
+       the table's ends still reads its end without a warning.
+     - The model on that sizing, outside CI. Open for the warning.
+   * - 34
+     - Two errors that the previous model had: 20 pF at ss -20 C and its
+       own 0.35 V falls in 96.9 ns in the model against 26.3 ns in ngspice,
+       and at ff and 0.6 V GP at the crossing of the fall lies 0.22 V to
+       0.51 V above ngspice (review of the PW change).
+     - low
+     - Not built. Neither corner is one at which a check chooses a size.
+     - Open, named in Section 7 of the sizing notes.
+   * - 35
+     - The energy of the 2 pF case at tt 27 C is predicted short (1.283 pJ
+       against 1.796 pJ), because MP in triode holds GP down through its
+       channel after OUT falls and the crowbar is longer.
+     - medium
+     - Three attempts were recorded and none kept (Section 4 of the sizing
+       notes).
+     - ``zarin:agreement:2p:tt_27:energy``.
 
 2. Hazards added
 ================

@@ -548,16 +548,17 @@ test char-7.2 {pfet Cgg at 1.2 V drive is Cox L within 30 % at tt 27 C} -body {
 
 # The operating point deck is written here by hand, apart from the tool's
 # own deck, with the pfet's source at 0 V and its gate and drain below.
-proc chartest::operating_point {device vgs vds {width 5} {corner tt} {temp 27} {fingers 1}} {
+proc chartest::operating_point {device vgs vds {width 5} {corner tt} {temp 27} {fingers 1} {body 0}} {
     variable scratch
     variable kit
     set model sky130_fd_pr__$device
     set sign [expr {[string match p* $device] ? -1 : 1}]
     set lines [list "* char.test operating point of $device"]
     lappend lines {*}[zarin::kit::model_lines $kit $corner] ".temp $temp"
-    lappend lines "xm drain gate 0 0 $model L=0.35 W=$width nf=$fingers ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}]\
+    lappend lines "xm drain gate 0 bulk $model L=0.35 W=$width nf=$fingers ad=[expr {$width * 0.29}] as=[expr {$width * 0.29}]\
 pd=[expr {2 * ($width + 0.29)}] ps=[expr {2 * ($width + 0.29)}] nrd=[expr {0.29 / $width}] nrs=[expr {0.29 / $width}] sa=0 sb=0 sd=0 mult=1"
-    lappend lines "vdrain drain 0 [expr {$sign * $vds}]" "vgate gate 0 [expr {$sign * $vgs}]"
+    lappend lines "vdrain drain 0 [expr {$sign * $vds}]" "vgate gate 0 [expr {$sign * $vgs}]" \
+        "vbulk bulk 0 [expr {$sign * $body}]"
     lappend lines .control op "print i(vdrain)" .endc .end
     set folder [file join $scratch op_$device]
     zarin::ngspice::prepare $folder [join $lines \n]\n
@@ -619,6 +620,80 @@ test char-7.6 {ID at W 5 um is within a factor of 2 of the W 1 um device table a
 # ----------------------------------------------------------------------------
 
 file delete -force $chartest::scratch
+# ----------------------------------------------------------------------------
+# Body bias
+# ----------------------------------------------------------------------------
+# The body factor is checked against fresh operating points at the bias of
+# MRP in the yield corner (forward, PW lifted by the kick of XP) and of a
+# pfet held in reverse, each against its own zero-bias point.
+
+proc chartest::body_factor {device corner temp vgs bias} {
+    set ratios [zarin::char::body_ratios [table $device bid $corner $temp]]
+    set row [lsearch -real -exact [dict get [table $device bid $corner $temp] axis] $vgs]
+    set column [lsearch -real -exact [dict get $ratios biases] $bias]
+    return [expr {exp([lindex [dict get $ratios rows] $row $column])}]
+}
+
+test char-9.1 {the body tables of every device and corner load} -body {
+    set counts {}
+    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+        foreach entry [zarin::kit::all_corners] {
+            set table [chartest::table $device bid {*}$entry]
+            dict incr counts bid:[llength [dict get $table axis]]x[llength [dict get $table columns]]
+        }
+    }
+    set counts
+} -result {bid:181x9 18}
+
+test char-9.2 {the nfet at VGS 0.3 V and 0.2 V of forward body bias, ss 27 C, reads its operating points within 2 %} -body {
+    set factor [chartest::body_factor nfet_01v8_lvt ss 27 0.3 0.2]
+    set reference [expr {[chartest::operating_point nfet_01v8_lvt 0.3 0.2 5 ss 27 1 0.2]
+                       / [chartest::operating_point nfet_01v8_lvt 0.3 0.2 5 ss 27]}]
+    list [chartest::near $factor $reference 0.02] [expr {$factor > 2}]
+} -result {ok 1}
+
+test char-9.3 {the pfet at VSG 0.4 V and 0.2 V of reverse body bias, ss -20 C, reads its operating points within 2 %} -body {
+    set factor [chartest::body_factor pfet_01v8_lvt ss -20 0.4 -0.2]
+    set reference [expr {[chartest::operating_point pfet_01v8_lvt 0.4 0.2 5 ss -20 1 -0.2]
+                       / [chartest::operating_point pfet_01v8_lvt 0.4 0.2 5 ss -20]}]
+    list [chartest::near $factor $reference 0.02] [expr {$factor < 0.5}]
+} -result {ok 1}
+
+test char-9.4 {forward bias raises the current and reverse bias lowers it at every drive from 0.1 V} -body {
+    set wrong {}
+    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+        set table [chartest::table $device bid]
+        set ratios [zarin::char::body_ratios $table]
+        set below [lsearch -real -exact [dict get $ratios biases] -0.1]
+        set above [lsearch -real -exact [dict get $ratios biases] 0.1]
+        foreach vgs [dict get $table axis] row [dict get $ratios rows] {
+            if {$vgs >= 0.1 && !([lindex $row $below] < 0 && [lindex $row $above] > 0)} {
+                lappend wrong "$device $vgs"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test char-9.5 {below 0.1 V of drive the body factor of 0.1 V is kept} -body {
+    set table [chartest::table nfet_01v8_lvt bid ss 27]
+    set rows [dict get [zarin::char::body_ratios $table] rows]
+    set kept [lindex $rows [lsearch -real -exact [dict get $table axis] 0.1]]
+    list [expr {[lindex $rows 0] eq $kept}] [expr {[lindex $rows [lsearch -real -exact [dict get $table axis] 0.11]] ne $kept}]
+} -result {1 1}
+
+test char-9.6 {a body table without a zero-bias column is refused} -body {
+    set table [dict create kind bid path nokit.bid.tsv columns {-0.1 0.1} axis {0.1 0.11} grid {{1e-9 2e-9} {3e-9 4e-9}}]
+    catch {zarin::char::body_ratios $table} message
+    set message
+} -result {table nokit.bid.tsv has no column at zero body bias}
+
+test char-9.7 {a body table with a current of zero at 0.1 V of drive is refused} -body {
+    set table [dict create kind bid path nokit.bid.tsv columns {-0.1 0 0.1} axis {0.09 0.1} grid {{1e-9 2e-9} {3e-9 4e-9} {5e-9 0.0}}]
+    catch {zarin::char::body_ratios $table} message
+    set message
+} -result {table nokit.bid.tsv has a current at or below zero at vgs 0.1}
+
 # ----------------------------------------------------------------------------
 # Width ratios and overlap
 # ----------------------------------------------------------------------------

@@ -309,8 +309,9 @@ test size-11.3 {an edge that needs more than 4000 steps is an error} -body {
     set context [zarin::size::corner $kit [file join $sizetest::root build char] tt 27]
     set design [zarin::size::drawn_design]
     set caps [dict create xn 2e-12 gn 0.2e-12 xp 2e-12 gp 0.4e-12 inb.rise 1e-24 inb.fall 1e-24 \
-        rise {0.38 0.38} fall {0.38 0.38}]
-    set nodes [dict create xn 0.4 gn 0.0 inb 0.4 xp -0.3 gp -0.3 out 0.4]
+        rise {0.38 0.38} fall {0.38 0.38} feed_n 0.0 feed_p 0.0 feed_inb 0.0 miller_n 0.0 miller_p 0.0 \
+        well {0.0 0.0 0.0 0.0 1e-14}]
+    set nodes [dict create xn 0.4 gn 0.0 inb 0.4 xp -0.3 gp -0.3 out 0.4 pw -0.3]
     sizetest::refusal {zarin::size::ramp $context $design 0.4 1e-11 $caps $nodes rise 3.125e-6 {}}
 } -match glob -result {the rise edge of IN did not reach the crossing of OUT or the end of the half period in 4000 steps (*}
 
@@ -392,5 +393,44 @@ test size-14.1 {a refusal at the width cap names the checks that widened the dev
         [string match {*hold ff_85 0.30 V 160 kHz, hold_inb*} $line] \
         [string match {*yield ss_27 0.30 V, fall*} $line]
 } -result {1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# PW, the floating body of MRP
+# ----------------------------------------------------------------------------
+# The move of PW across the first rising edge of IN, from the moves of XP,
+# GP, IN and INB that the bench gives, is compared with the bench on the
+# drawn driver's schematic at the yield corner, where it sets the reset of
+# XP. At faster corners MBS pulls PW back within the edge, so the bench
+# cannot read it there.
+
+test size-15.1 {a node is moved no further than its level, from either side} -body {
+    list [zarin::size::toward 0.1 -0.3 0.0] [zarin::size::toward -0.1 0.3 0.0] \
+        [format %.2f [zarin::size::toward 0.1 -0.05 0.0]] [format %.2f [zarin::size::toward -0.1 0.05 0.0]] \
+        [zarin::size::toward 0.1 -0.05 0.2]
+} -result {0.0 0.0 0.05 -0.05 0.1}
+
+test size-15.2 {a pass device carries the same current either way, from its higher node} -body {
+    set kit [zarin::kit::resolve sky130A]
+    set context [zarin::size::corner $kit [file join $sizetest::root build char] ss 27]
+    set design [zarin::size::drawn_design]
+    set forth [zarin::size::pass $context $design MBS 0.3 0.1 0.0 0.0 {}]
+    set back [zarin::size::pass $context $design MBS 0.3 0.0 0.1 0.0 {}]
+    set lifted [zarin::size::pass $context $design MBS 0.3 0.1 0.0 0.1 {}]
+    list [expr {$forth > 0}] [expr {$forth == -$back}] [expr {$lifted > 1.5 * $forth}]
+} -result {1 1 1}
+
+test size-15.3 {PW moves across the first rising edge of IN as the bench's within 15 % at ss 27 C and 0.3 V} -body {
+    set vdd 0.3
+    set figures [harness::run build/xschem/zd_driver.spice -bench tests/cases/pw_kick.spice \
+        -corner ss -temp 27 -vdd $vdd -figures {kick_v gp_v pw_v}]
+    set zarin::size::wired 0
+    set kit [zarin::kit::resolve sky130A]
+    set context [zarin::size::corner $kit [file join $sizetest::root build char] ss 27]
+    lassign [zarin::size::well $context [zarin::size::drawn_design]] with_xp with_gp with_in with_inb whole
+    set zarin::size::wired 1
+    set moved [expr {($with_xp * [dict get $figures kick_v] + $with_gp * [dict get $figures gp_v]
+                      + ($with_in - $with_inb) * $vdd) / $whole}]
+    list [expr {[dict get $figures kick_v] > 0.25}] [expr {abs($moved / [dict get $figures pw_v] - 1) < 0.15}]
+} -result {1 1}
 
 cleanupTests

@@ -34,6 +34,11 @@ namespace eval zarin::char {
     variable wim_fingers 4
     variable wim_widths  {3 3.5 4 4.5 5 5.5 6.25}
 
+    # The body of MRP and MTP is the floating well PW, which the kicks of XP
+    # move, so the 5 um device is also swept over body bias at the same
+    # drain bias (positive: forward bias of the body against the source).
+    variable bid_vbs     {-0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4}
+
     # Capacitance measures
     variable frequency 1e6
     variable mim_sides {10 30}
@@ -46,7 +51,7 @@ namespace eval zarin::char {
     # A forward bias up to this value is read as zero reverse bias.
     variable forward   0.1
 
-    variable units     {id A/um cgg F/um cj F/um wid A/um wim A/um}
+    variable units     {id A/um cgg F/um cj F/um wid A/um wim A/um bid A/um}
     variable tolerance 1e-9
     variable number    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -131,6 +136,7 @@ proc zarin::char::identity {kit device length corner temp kind} {
     variable wid_widths
     variable wim_fingers
     variable wim_widths
+    variable bid_vbs
 
     if {![dict exists $units $kind]} {
         zarin::fail "unknown table kind '$kind' (expected one of [join [dict keys $units] {, }])"
@@ -166,6 +172,11 @@ proc zarin::char::identity {kit device length corner temp kind} {
             dict set header vds $wid_vds
             dict set header widths $wim_widths
         }
+        bid {
+            dict set header vgs $id_vgs
+            dict set header vds $wid_vds
+            dict set header vbs $bid_vbs
+        }
     }
     dict set header unit [dict get $units $kind]
     return $header
@@ -178,6 +189,9 @@ proc zarin::char::header_keys {kind} {
     }
     if {$kind in {wid wim}} {
         return [list {*}$keys vgs vds widths unit]
+    }
+    if {$kind eq "bid"} {
+        return [list {*}$keys vgs vds vbs unit]
     }
     return [list {*}$keys vgs vds unit]
 }
@@ -290,7 +304,7 @@ proc zarin::char::plan {args} {
                 model [dict get $models $device model] \
                 folder [file join $folder run [dict get $kit name] \
                     [run_name $device $length $corner $temp]]]
-            foreach kind {id cgg cj wid wim} {
+            foreach kind {id cgg cj wid wim bid} {
                 dict set run tables $kind [table_path $folder $kit $device $length $corner $temp $kind]
             }
             dict set run deck [deck $kit $run $length]
@@ -373,6 +387,7 @@ proc zarin::char::deck {kit run length} {
     variable wid_widths
     variable wim_fingers
     variable wim_widths
+    variable bid_vbs
 
     set device [dict get $run device]
     set corner [dict get $run corner]
@@ -428,6 +443,17 @@ proc zarin::char::deck {kit run length} {
             lappend lines "vfingers$index dfingers$index 0 dc $wid_vds"
         }
     }
+    set index 0
+    foreach vbs $bid_vbs {
+        incr index
+        lappend lines "xbody$index dbody$index gwidth 0 bbody$index $model $size\
+            ad=$area as=$area pd=$perimeter ps=$perimeter $fixed"
+        if {[dict get $run polarity] eq "p"} {
+            lappend lines "vbody$index 0 dbody$index dc $wid_vds" "vbulk$index 0 bbody$index dc $vbs"
+        } else {
+            lappend lines "vbody$index dbody$index 0 dc $wid_vds" "vbulk$index bbody$index 0 dc $vbs"
+        }
+    }
     lappend lines ""
 
     # sources
@@ -467,6 +493,11 @@ proc zarin::char::deck {kit run length} {
         incr index
         lappend lines "let idm = abs(i(vfingers$index)) / [number [expr {$finger * $wim_fingers}]]" \
             "wrdata wim_$index.txt idm"
+    }
+    set index 0
+    foreach vbs $bid_vbs {
+        incr index
+        lappend lines "let idb = abs(i(vbody$index)) / $width" "wrdata bid_$index.txt idb"
     }
     lappend lines "destroy all"
 
@@ -524,6 +555,7 @@ proc zarin::char::collect {kit run length} {
     variable mim_sides
     variable wid_widths
     variable wim_widths
+    variable bid_vbs
 
     set folder [dict get $run folder]
     set device [dict get $run device]
@@ -544,9 +576,10 @@ proc zarin::char::collect {kit run length} {
     lappend names csmall clarge cgd
     set figures [zarin::ngspice::figures [zarin::ngspice::read_file $log] $names $log]
 
-    # ID, and ID over finger widths of one finger (wid) and of four (wim)
+    # ID, ID over finger widths of one finger (wid) and of four (wim), and
+    # ID over body bias (bid)
     set drives [grid $id_vgs]
-    foreach {kind axis} [list id $id_vds wid $wid_widths wim $wim_widths] {
+    foreach {kind axis} [list id $id_vds wid $wid_widths wim $wim_widths bid $bid_vbs] {
         set header [identity $kit $device $length $corner $temp $kind]
         dict set texts $kind [sweep_table $folder $kind $header $drives $axis]
     }
@@ -735,6 +768,10 @@ proc zarin::char::read_rows {table} {
         set axis_name vgs
         set axis_grid [grid [dict get $header vgs]]
         set names [dict get $header widths]
+    } elseif {$kind eq "bid"} {
+        set axis_name vgs
+        set axis_grid [grid [dict get $header vgs]]
+        set names [dict get $header vbs]
     } else {
         set axis_name vgs
         set axis_grid [grid [dict get $header vgs]]
@@ -987,6 +1024,50 @@ proc zarin::char::width_ratios {table finger {single {}}} {
         set ratios [lreplace $ratios 0 $zero-1 {*}[lrepeat $zero [lindex $ratios $zero]]]
     }
     return $ratios
+}
+
+# ----------------------------------------------------------------------------
+# Body bias
+# ----------------------------------------------------------------------------
+# ln of the current at each body bias over that at zero bias, for every drive
+# of the table, one list of the columns a drive. Below 0.1 V of drive the
+# ratios of 0.1 V are kept, because there the sweep reads the simulator's
+# gmin conductance across the junctions, which the body bias also moves.
+
+proc zarin::char::body_ratios {table} {
+    expect $table bid
+    set biases [dict get $table columns]
+    set zero [lsearch -real -exact $biases 0.0]
+    if {$zero < 0} {
+        zarin::fail "table [dict get $table path] has no column at zero body bias"
+    }
+    set rows {}
+    set grid [dict get $table grid]
+    set index -1
+    foreach vgs [dict get $table axis] {
+        incr index
+        set row {}
+        set base [lindex $grid $zero $index]
+        foreach column $grid {
+            set value [lindex $column $index]
+            if {$value <= 0 || $base <= 0} {
+                if {$vgs < 0.1 - 1e-9} {
+                    set value 1.0
+                    set base 1.0
+                } else {
+                    zarin::fail "table [dict get $table path] has a current at or below zero at vgs $vgs"
+                }
+            }
+            lappend row [expr {log($value / $base)}]
+        }
+        lappend rows $row
+    }
+    set first [lsearch -real -exact [dict get $table axis] 0.1]
+    if {$first < 0} {
+        zarin::fail "table [dict get $table path] has no row at 0.1 V of drive"
+    }
+    set rows [lreplace $rows 0 $first-1 {*}[lrepeat $first [lindex $rows $first]]]
+    return [dict create biases $biases rows $rows]
 }
 
 # gate-drain capacitance per micron of an off device, the Miller path

@@ -123,7 +123,7 @@ proc zarin::size::corner {kit folder process temp} {
         name [zarin::kit::corner_name $process $temp] serial [incr serial]]
     foreach pair [lengths] {
         lassign $pair polarity size
-        foreach kind {id cgg cj wid wim} {
+        foreach kind {id cgg cj wid wim bid} {
             dict set context $polarity.$size.$kind [zarin::char::load $folder $kit \
                 ${polarity}fet_01v8_lvt $size $process $temp $kind]
         }
@@ -156,6 +156,8 @@ namespace eval zarin::size {
     variable floor  -0.6
     variable ratios
     array set ratios {}
+    variable bodies
+    array set bodies {}
     variable serial 0
 }
 
@@ -172,7 +174,7 @@ proc zarin::size::polarity {device} {
     return [lindex [dict get $topology $device] 0]
 }
 
-proc zarin::size::current {context design device drive vds {shifts {}}} {
+proc zarin::size::current {context design device drive vds {shifts {}} {body 0.0}} {
     variable floor
     variable ratios
     if {$vds <= 0} {
@@ -203,7 +205,38 @@ proc zarin::size::current {context design device drive vds {shifts {}}} {
     set row [expr {min(int($position), [llength $factors] - 2)}]
     set low [lindex $factors $row]
     set factor [expr {$low + ($position - $row) * ([lindex $factors $row+1] - $low)}]
+    if {$body != 0.0} {
+        set factor [expr {$factor * [body $context $design $device $row [expr {$position - $row}] $body]}]
+    }
     return [expr {$width * [zarin::char::id $table $drive $vds] * $factor}]
+}
+
+# Current at a body bias over that at zero body bias, at the drive between
+# rows row and row + 1 of the tables' 10 mV grid. The ln of the ratio is
+# interpolated in both, and a bias past the table's ends reads its end.
+proc zarin::size::body {context design device row fraction bias} {
+    variable bodies
+    set key [dict get $context name]|[dict get $context serial]|[polarity $device]|[lindex [dict get $design devices $device] 1]
+    if {![info exists bodies($key)]} {
+        set bodies($key) [zarin::char::body_ratios [table $context $design $device bid]]
+    }
+    set biases [dict get $bodies($key) biases]
+    set rows [dict get $bodies($key) rows]
+    set bias [expr {min(max($bias, [lindex $biases 0]), [lindex $biases end])}]
+    lassign [zarin::char::bracket $biases $bias] column share
+    set row [expr {min($row, [llength $rows] - 2)}]
+    set below [zarin::char::linear [lindex $rows $row] $column $share]
+    set above [zarin::char::linear [lindex $rows $row+1] $column $share]
+    return [expr {exp($below + $fraction * ($above - $below))}]
+}
+
+# Current from node a to node b through an nfet of PW whose gate is at gate,
+# its source being the lower of the two
+proc zarin::size::pass {context design device gate a b body shifts} {
+    if {$a >= $b} {
+        return [current $context $design $device [expr {$gate - $b}] [expr {$a - $b}] $shifts [expr {$body - $b}]]
+    }
+    return [expr {-[current $context $design $device [expr {$gate - $a}] [expr {$b - $a}] $shifts [expr {$body - $a}]]}]
 }
 
 # Current per micron at the device's own finger width over that of the
@@ -231,9 +264,10 @@ proc zarin::size::gate {context design device from to vds} {
     return [expr {$width * $sum / $steps}]
 }
 
-# junction and overlap capacitance of one diffusion side, by the share of
-# the device's fingers that the side takes
-proc zarin::size::diffusion {context design device side bias} {
+# junction and overlap capacitance of one diffusion side (cdd), or its
+# junction alone (cjd), by the share of the device's fingers that the side
+# takes
+proc zarin::size::diffusion {context design device side bias {measure cdd}} {
     lassign [dict get $design devices $device] width gate_length fingers
     set table [table $context $design $device cj]
     set bias [expr {max($bias, 0.0)}]
@@ -242,7 +276,42 @@ proc zarin::size::diffusion {context design device side bias} {
     } else {
         set share [expr {((($fingers + 2) / 2) / double($fingers))}]
     }
-    return [expr {$width * $share * [zarin::char::cdd $table $bias]}]
+    return [expr {$width * $share * [zarin::char::$measure $table $bias]}]
+}
+
+# Charge that a swing of INB couples into a boosted gate through the
+# overlap of its transfer switch. The channel of a switch that turns off
+# goes mostly to its boost node, which CB holds, because INB swings slowly
+# at low supplies, so none of it is put on the gate.
+proc zarin::size::feed {context design device} {
+    set width [lindex [dict get $design devices $device] 0]
+    return [expr {$width * [zarin::char::overlap [table $context $design $device cj]]}]
+}
+
+# gate-body capacitance of an off device: its gate capacitance at zero drive
+# and zero drain bias less the overlaps of drain and source
+proc zarin::size::gate_body {context design device} {
+    set width [lindex [dict get $design devices $device] 0]
+    set gate [zarin::char::cgg [table $context $design $device cgg] 0.0 0.0]
+    set overlap [zarin::char::overlap [table $context $design $device cj]]
+    return [expr {$width * max(0.0, $gate - 2.0 * $overlap)}]
+}
+
+# PW, the body of MRP, MTP, MBX and MBS, floats while XP is near VSS. Its
+# junctions with XP and the gate of MBS move it with XP, the drain junction
+# of MTP with GP, the gate of MRP with IN and the gate of MTP with INB, and
+# its other junctions, the gate of MBX and the well hold it. Returns those
+# four capacitances and the whole.
+proc zarin::size::well {context design} {
+    set c [list $context $design]
+    set with_xp [expr {[diffusion {*}$c MRP drain 0.0 cjd] + [diffusion {*}$c MTP source 0.0 cjd]
+                     + [diffusion {*}$c MBX source 0.0 cjd] + [gate_body {*}$c MBS]}]
+    set with_gp [diffusion {*}$c MTP drain 0.0 cjd]
+    set with_in [gate_body {*}$c MRP]
+    set with_inb [gate_body {*}$c MTP]
+    set held [expr {[diffusion {*}$c MRP source 0.0 cjd] + [diffusion {*}$c MBS source 0.0 cjd]
+                  + [gate_body {*}$c MBX] + [dict get [wiring $design] pw]}]
+    return [list $with_xp $with_gp $with_in $with_inb [expr {$with_xp + $with_gp + $with_in + $with_inb + $held}]]
 }
 
 proc zarin::size::mim {context side} {
@@ -307,6 +376,11 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     lassign [integrate [list zarin::size::reset_n {*}$c $vdd [expr {$cb + $cxn}] $shifts] \
         0.0 $lead 0.0 $vdd] xn0
     set xp0 0.0
+    lassign [well {*}$c] pw_xp pw_gp pw_in pw_inb cpw
+    set share_pw [expr {$pw_xp / $cpw}]
+    set share_gp [expr {$pw_gp / $cpw}]
+    set pw_edge [expr {$vdd * ($pw_in - $pw_inb) / $cpw}]
+    set pw 0.0
     set level_n $vdd
     set level_p $vdd
     set held_p $vdd
@@ -315,6 +389,7 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
         set xn_start $xn0
         set gn_start $gn0
+        set pw_rise $pw
 
         # rising edge, NMOS island with Cgg at the boosted bias, where GN
         # still holds what MDN left of it
@@ -333,12 +408,12 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         set total_p [expr {$cb + $cxp + $cgp + [gate {*}$c MP 0 $level_p $vdd]}]
         set gp_held [expr {$vdd - $held_p}]
         set xp_high [expr {$gp_held + $vdd * $cb / $total_p}]
-        set bounds [expr {$xp_high >= 0 ? [list 0 $xp_high] : [list $xp_high 0]}]
-        lassign [integrate [list zarin::size::reset_p {*}$c $vdd [expr {$cb + $cxp}] $shifts] \
-            $xp_high $half {*}$bounds] xp0
         set cgate_p [expr {[gate {*}$c MP [expr {$vdd - $gp_held}] 0 0] + $cgp}]
         lassign [integrate [list zarin::size::lift_p {*}$c $vdd $cgate_p $shifts] \
             $gp_held $half $gp_held $vdd] gp0
+        set pw [expr {$pw + $share_pw * ($xp_high - $gp_held) + $share_gp * ($gp0 - $gp_held) + $pw_edge}]
+        lassign [high_p {*}$c $vdd [expr {$cb + $cxp}] $cpw $share_pw $xp_high $pw $half $shifts] xp0 pw
+        set pw_fall $pw
 
         # falling edge, NMOS island kicked down, then MDN empties GN while
         # MRN, whose gate is GN, resets XN towards VDD
@@ -359,10 +434,12 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
         }
         set total_p [expr {$cb + $cxp + $cgp + $cmp}]
 
-        # low phase, droop through MRP (source at XP), MBS and MUP (via MTP)
+        # low phase, droop through MRP (source at XP), MBX from PW and MUP
+        # (via MTP)
         set start [expr {$vdd - $level_p}]
-        lassign [integrate [list zarin::size::droop_p {*}$c $vdd $inb_high $total_p $shifts] \
-            $start $half $start $vdd] island droop_p
+        set pw [expr {$pw + $share_pw * ($start - $xp0) + $share_gp * ($start - $gp0) - $pw_edge}]
+        lassign [low_p {*}$c $vdd $inb_high $total_p $cpw [expr {$share_pw + $share_gp}] $start $pw $half $shifts] \
+            island pw droop_p
         set held_p [expr {$vdd - $island}]
     }
     set gp_end $gp0
@@ -372,8 +449,10 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     # the island settles at the level of the charge-sharing expression, and
     # the other boost node by its own capacitive divider. MTP opens as INB
     # falls, often before IN has finished its edge, so GP takes only a share
-    # of the kick, and MUP must lift the rest while MP still fights MN. The
-    # falling edge of IN mirrors it with MTN, GN and MDN.
+    # of the kick, and MUP must lift the rest while MP still fights MN. INB
+    # and OUT pull GN and GP through the overlaps of the transfer switches
+    # and of MN and MP. The falling edge of IN mirrors it with MTN, GN
+    # and MDN.
     set cxn_all [expr {$cb + $cxn}]
     set cgn_all [expr {$cmn + $cgn}]
     set cxp_all [expr {$cb + $cxp}]
@@ -397,10 +476,13 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
                        + [gate {*}$c MTN [expr {$xn_low - $vdd}] $xn_low 0]}]
 
     set caps [dict create xn $cxn_all gn $cgn_all xp $cxp_all gp $cgp_all \
+        feed_n [feed {*}$c MTN] feed_p [feed {*}$c MTP] well [list $pw_xp $pw_gp $pw_in $pw_inb $cpw] \
+        feed_inb [expr {$miller_mip + $miller_min * $cb / $cxn_all}] \
+        miller_n $miller_mn miller_p [expr {[lindex [dict get $design devices MP] 0] * [zarin::char::overlap [table $context $design MP cj]]}] \
         inb.rise $cinb_fall inb.fall $cinb_rise \
         rise [list [expr {$step_n * $vdd}] [expr {$vdd * $cb / $cxp_all}]] \
         fall [list [expr {$vdd * $cb / $cxn_all}] [expr {$step_p * $vdd}]]]
-    set nodes [dict create xn $xn_start gn $gn_start inb $inb_high xp $gp_held gp $gp_held out $vdd]
+    set nodes [dict create xn $xn_start gn $gn_start inb $inb_high xp $gp_held gp $gp_held out $vdd pw $pw_rise]
     lassign [ramp {*}$c $vdd $cload $caps $nodes rise $half $shifts] t_edge t_inb_fall t_out_fall charge nodes
     set fall [expr {$t_edge - $edge / 2}]
     set gp_start [expr {min($vdd, [dict get $nodes gp])}]
@@ -408,13 +490,11 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set charge_p $charge
     if {$gp_start < $vdd} {
         set cgate_p [expr {[gate {*}$c MP [expr {$vdd - $gp_start}] 0 $vdd] + $cgp}]
-        set mup [current {*}$c MUP $vdd [expr {$vdd - $gp_start}] $shifts]
-        set t_mup [expr {$mup > 0 ? $cgate_p * ($vdd - $gp_start) / $mup : $half}]
-        set charge_p [expr {$charge + [crowbar [list zarin::size::fight {*}$c MP $vdd $shifts] \
-            [expr {$vdd - $gp_start}] $t_mup $t_mup]}]
+        lassign [release {*}$c $vdd $cgate_p [expr {$vdd - $gp_start}] MUP MP $half $shifts] t_mup crowbar_p
+        set charge_p [expr {$charge + $crowbar_p}]
     }
 
-    set nodes [dict create xn $held_n gn $held_n inb 0.0 xp $xp0 gp $gp_end out 0.0]
+    set nodes [dict create xn $held_n gn $held_n inb 0.0 xp $xp0 gp $gp_end out 0.0 pw $pw_fall]
     lassign [ramp {*}$c $vdd $cload $caps $nodes fall $half $shifts] t_edge t_inb_rise t_out_rise charge nodes
     set rise [expr {$t_edge - $edge / 2}]
     set gn_start [expr {max(0.0, [dict get $nodes gn])}]
@@ -422,10 +502,8 @@ proc zarin::size::model {context design vdd cload fclk {shifts {}} {band 0.05}} 
     set charge_n $charge
     if {$gn_start > 0} {
         set cgate_n [expr {[gate {*}$c MN 0 $gn_start $vdd] + $cgn}]
-        set mdn [current {*}$c MDN $vdd $gn_start $shifts]
-        set t_mdn [expr {$mdn > 0 ? $cgate_n * $gn_start / $mdn : $half}]
-        set charge_n [expr {$charge + [crowbar [list zarin::size::fight {*}$c MN $vdd $shifts] \
-            $gn_start $t_mdn $t_mdn]}]
+        lassign [release {*}$c $vdd $cgate_n $gn_start MDN MN $half $shifts] t_mdn crowbar_n
+        set charge_n [expr {$charge + $crowbar_n}]
     }
 
     # energy over one cycle
@@ -489,7 +567,7 @@ proc zarin::size::wiring {design} {
     variable wired
     variable pw_area
     if {!$wired} {
-        return [dict create xn 0.0 xp 0.0 gn 0.0 gp 0.0 inb 0.0]
+        return [dict create xn 0.0 xp 0.0 pw 0.0 gn 0.0 gp 0.0 inb 0.0]
     }
     foreach device {MN MP MRN MTN MDN MRP MTP MUP MIP MIN MBX MBS} {
         set $device [lindex [dict get $design devices $device] 0]
@@ -498,7 +576,8 @@ proc zarin::size::wiring {design} {
     set pw [expr {2.15 + 0.183 * $pw_area * ($MRP + $MTP + $MBX + $MBS) / 29.0}]
     set femto [dict create \
         xn  [expr {5.96 + 0.109 * $side + 0.284 * $MTN + 0.559 * max($MTN, $MRN)}] \
-        xp  [expr {4.03 + 0.1105 * $side + 0.248 * $MTP + 0.158 * $MRP + $pw}] \
+        xp  [expr {4.03 + 0.1105 * $side + 0.248 * $MTP + 0.158 * $MRP}] \
+        pw  $pw \
         gn  [expr {4.99 + 0.0915 * $MN + 0.233 * ($MTN + $MDN)}] \
         gp  [expr {2.25 + 0.0998 * $MP + 0.24 * ($MTP + $MUP)}] \
         inb [expr {9.24 + 0.238 * ($MIP + $MIN) - 0.014 * ($MTN + $MDN + $MTP + $MUP)}]]
@@ -591,27 +670,35 @@ proc zarin::size::follow_n {context design vdd total rate dip held xn shifts} {
     return $gn
 }
 
+# step of a half period, cut where the fastest node would move past 20 mV
+proc zarin::size::stride {duration time fastest} {
+    variable steps
+    set dt [expr {min($duration / $steps, $duration - $time)}]
+    if {$fastest * $dt > 0.02} {
+        set dt [expr {0.02 / $fastest}]
+    }
+    return $dt
+}
+
+proc zarin::size::steps_left {count what} {
+    if {$count >= 4000} {
+        zarin::fail "$what did not reach the end of the half period in 4000 steps"
+    }
+}
+
 # While IN is low, MDN (gate INB) empties GN and MRN (gate GN) resets XN
 # only as GN falls. At 0.3 V MDN takes most of the half period, so XN ends
 # short of VDD and GN above VSS, and both are carried to the next edge.
 proc zarin::size::low_phase {context design vdd total_x total_g inb xn gn duration shifts} {
-    variable steps
     set c [list $context $design]
-    set step [expr {$duration / $steps}]
     set time 0.0
     for {set count 0} {$time < $duration * (1 - 1e-9)} {incr count} {
-        if {$count >= 4000} {
-            zarin::fail "the low phase of XN and GN did not reach the end of the half period in 4000 steps"
-        }
+        steps_left $count "the low phase of XN and GN"
         set up [current {*}$c MRN [expr {$vdd - $gn}] [expr {$vdd - $xn}] $shifts]
         set down [current {*}$c MDN $inb $gn $shifts]
         set slope_x [expr {$up / $total_x}]
         set slope_g [expr {-$down / $total_g}]
-        set dt [expr {min($step, $duration - $time)}]
-        set fastest [expr {max(abs($slope_x), abs($slope_g))}]
-        if {$fastest * $dt > 0.02} {
-            set dt [expr {0.02 / $fastest}]
-        }
+        set dt [stride $duration $time [expr {max(abs($slope_x), abs($slope_g))}]]
         set xn [expr {min($vdd, $xn + $slope_x * $dt)}]
         set gn [expr {max(0.0, $gn + $slope_g * $dt)}]
         set time [expr {$time + $dt}]
@@ -619,27 +706,64 @@ proc zarin::size::low_phase {context design vdd total_x total_g inb xn gn durati
     return [list $xn $gn]
 }
 
-# MRP pulls XP to VSS from either side, its source being the lower terminal
-proc zarin::size::reset_p {context design vdd total shifts xp} {
-    if {$xp >= 0} {
-        set on [current $context $design MRP $vdd $xp $shifts]
-        return [list [expr {-$on / $total}] [expr {$on * $xp}]]
+# While IN is high, MRP resets XP to VSS with PW as its body. PW takes its
+# share of each move of XP, and MBS (gate XP) and MBX (gate VSS) pass
+# charge between PW and VSS or XP, each no further than the level of the
+# node that it flows to.
+proc zarin::size::high_p {context design vdd total cpw share xp pw duration shifts} {
+    set c [list $context $design]
+    set time 0.0
+    for {set count 0} {$time < $duration * (1 - 1e-9)} {incr count} {
+        steps_left $count "the high phase of XP and PW"
+        set slope_x [expr {-[pass {*}$c MRP $vdd $xp 0.0 $pw $shifts] / $total}]
+        set mbs [pass {*}$c MBS $xp $pw 0.0 $pw $shifts]
+        set mbx [pass {*}$c MBX 0.0 $pw $xp $pw $shifts]
+        set dt [stride $duration $time [expr {max(abs($slope_x), abs($share * $slope_x) + (abs($mbs) + abs($mbx)) / $cpw)}]]
+        set moved [expr {$xp + $slope_x * $dt}]
+        set moved [expr {$xp >= 0 ? max(0.0, $moved) : min(0.0, $moved)}]
+        set pw [expr {$pw + $share * ($moved - $xp)}]
+        set xp $moved
+        set pw [toward $pw [expr {-$mbs * $dt / $cpw}] 0.0]
+        set pw [toward $pw [expr {-$mbx * $dt / $cpw}] $xp]
+        set time [expr {$time + $dt}]
     }
-    set on [current $context $design MRP [expr {$vdd - $xp}] [expr {-$xp}] $shifts]
-    list [expr {$on / $total}] [expr {-$on * $xp}]
+    return [list $xp $pw]
 }
 
-proc zarin::size::droop_p {context design vdd inb total shifts island} {
-    set leak_u [current $context $design MUP [expr {$vdd - $inb}] [expr {$vdd - $island}] $shifts]
-    if {$island < 0} {
-        set leak_r [current $context $design MRP [expr {-$island}] [expr {-$island}] $shifts]
-        set leak_s [current $context $design MBS 0 [expr {-$island}] $shifts]
-    } else {
-        set leak_r 0.0
-        set leak_s 0.0
+# While IN is low, the island of XP and GP droops through MUP (gate INB),
+# MRP (gate IN at VSS, body PW) and MBX, which passes charge from PW, and
+# PW takes its share of each move of XP. Returns the island, PW and the
+# energy lost.
+proc zarin::size::low_p {context design vdd inb total cpw share island pw duration shifts} {
+    set c [list $context $design]
+    set time 0.0
+    set energy 0.0
+    for {set count 0} {$time < $duration * (1 - 1e-9)} {incr count} {
+        steps_left $count "the low phase of XP and PW"
+        set mup [current {*}$c MUP [expr {$vdd - $inb}] [expr {$vdd - $island}] $shifts]
+        set mrp [pass {*}$c MRP 0.0 $island 0.0 $pw $shifts]
+        set mbx [pass {*}$c MBX 0.0 $pw $island $pw $shifts]
+        set mbs [pass {*}$c MBS $island $pw 0.0 $pw $shifts]
+        set slope [expr {($mup - $mrp + $mbx) / $total}]
+        set power [expr {$mup * ($vdd - $island) + abs($mrp * $island) + abs($mbx * ($pw - $island)) + abs($mbs * $pw)}]
+        set dt [stride $duration $time [expr {max(abs($slope), abs($share * $slope) + (abs($mbs) + abs($mbx)) / $cpw)}]]
+        set moved [expr {min($vdd, $island + $slope * $dt)}]
+        set pw [expr {$pw + $share * ($moved - $island)}]
+        set island $moved
+        set pw [toward $pw [expr {-$mbs * $dt / $cpw}] 0.0]
+        set pw [toward $pw [expr {-$mbx * $dt / $cpw}] $island]
+        set energy [expr {$energy + $power * $dt}]
+        set time [expr {$time + $dt}]
     }
-    list [expr {($leak_u + $leak_r + $leak_s) / $total}] \
-        [expr {$leak_u * ($vdd - $island) + ($leak_r + $leak_s) * abs($island)}]
+    return [list $island $pw $energy]
+}
+
+# a node moved by step, but not past the level that it flows to
+proc zarin::size::toward {value step level} {
+    if {$step < 0} {
+        return [expr {$value > $level ? max($level, $value + $step) : $value}]
+    }
+    return [expr {$value < $level ? min($level, $value + $step) : $value}]
 }
 
 # ----------------------------------------------------------------------------
@@ -688,15 +812,11 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         set mtn [current {*}$c MTN [expr {$high - $inb}] [expr {abs($xn - $gn)}] $shifts]
         set to_gn [expr {$xn > $gn ? $mtn : -$mtn}]
         set low [expr {min($xp, $gp)}]
-        set mtp [current {*}$c MTP [expr {$inb - $low}] [expr {abs($xp - $gp)}] $shifts]
+        set mtp [current {*}$c MTP [expr {$inb - $low}] [expr {abs($xp - $gp)}] $shifts [expr {$pw - $low}]]
         set to_gp [expr {$xp > $gp ? $mtp : -$mtp}]
 
         # reset of XP by MRP, whose gate is IN
-        if {$xp >= 0} {
-            set mrp [expr {-[current {*}$c MRP $clock $xp $shifts]}]
-        } else {
-            set mrp [current {*}$c MRP [expr {$clock - $xp}] [expr {-$xp}] $shifts]
-        }
+        set mrp [expr {-[pass {*}$c MRP $clock $xp 0.0 $pw $shifts]}]
 
         # output stage, and the charge of the device that the edge turns off
         set pull_down [current {*}$c MN $gn $out $shifts]
@@ -743,6 +863,9 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         # the kick of IN through each boost capacitor
         set moved [expr {$time < $edge ? $sign * $vdd * $step / $edge : 0.0}]
         set before $inb
+        set was $out
+        set xp_was $xp
+        set gp_was $gp
         dict for {name slope} $slopes {
             if {[dict exists $targets $name]} {
                 set gap [expr {[set $name] - [dict get $targets $name]}]
@@ -768,6 +891,18 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         set xn [expr {$xn + $moved * $kick_n / $vdd}]
         set xp [expr {$xp + $moved * $kick_p / $vdd}]
         set inb [expr {min($vdd, max(0.0, $inb))}]
+
+        # IN and XN pull INB through the overlaps of MIP and MIN, and INB
+        # pulls GN and GP through the transfer switches, and OUT through MN
+        # and MP. PW follows XP, IN and INB by its capacitances.
+        set inb [expr {$inb + $moved * [dict get $caps feed_inb] / [dict get $caps inb.$sense]}]
+        set gn [expr {$gn + ($inb - $before) * [dict get $caps feed_n] / [dict get $caps gn]}]
+        set gp [expr {$gp + ($inb - $before) * [dict get $caps feed_p] / [dict get $caps gp]}]
+        set gn [expr {$gn + ($out - $was) * [dict get $caps miller_n] / [dict get $caps gn]}]
+        set gp [expr {$gp + ($out - $was) * [dict get $caps miller_p] / [dict get $caps gp]}]
+        lassign [dict get $caps well] with_xp with_gp with_in with_inb whole
+        set pw [expr {$pw + ($with_xp * ($xp - $xp_was) + $with_gp * ($gp - $gp_was) + $with_in * $moved
+                         + $with_inb * ($inb - $before)) / $whole}]
         set charge [expr {$charge + $opposing * $step}]
         set time [expr {$time + $step}]
         if {$swing eq "" && abs($out - $begin) > 0.05 * $vdd} {
@@ -784,35 +919,41 @@ proc zarin::size::ramp {context design vdd cload caps nodes sense half shifts} {
         set swing $time
     }
     return [list [expr {min($time, $half)}] $crossed [expr {$time - $swing}] $charge \
-        [dict create xn $xn gn $gn inb $inb xp $xp gp $gp out $out]]
+        [dict create xn $xn gn $gn inb $inb xp $xp gp $gp out $out pw $pw]]
 }
 
 # ----------------------------------------------------------------------------
 # Crowbar of the output stage
 # ----------------------------------------------------------------------------
 # After an edge the device that was on keeps conducting while its gate is
-# brought back to its rail, MP by MUP and MN by MDN. Its drive is taken to
-# fall linearly to zero over that time, at the starting rate of the pull.
+# brought back to its rail, MP by MUP and MN by MDN, with the full gate
+# drive of the pull device and the fighting device's drive as its drain
+# bias. The fighting device passes its current at the full supply meanwhile.
+# Returns the time until its drive is down to 5 mV, or the half period, and
+# the charge that it passed.
 
-proc zarin::size::fight {context design device vds shifts drive} {
-    current $context $design $device $drive $vds $shifts
-}
-
-proc zarin::size::crowbar {against start turn_off until} {
-    set until [expr {min($until, $turn_off)}]
-    if {$until <= 0 || $start <= 0} {
-        return 0.0
-    }
-    set steps 24
-    set sum 0.0
-    for {set k 0} {$k <= $steps} {incr k} {
-        set time [expr {$until * $k / double($steps)}]
-        set weight [expr {($k == 0 || $k == $steps) ? 0.5 : 1.0}]
-        if {$time < $turn_off} {
-            set sum [expr {$sum + $weight * [{*}$against [expr {$start * (1 - $time / $turn_off)}]]}]
+proc zarin::size::release {context design vdd cgate start puller fighter half shifts} {
+    set c [list $context $design]
+    set drive $start
+    set time 0.0
+    set charge 0.0
+    set flow [current {*}$c $fighter $drive $vdd $shifts]
+    for {set count 0} {$drive > 0.005 && $time < $half * (1 - 1e-9)} {incr count} {
+        if {$count >= 4000} {
+            zarin::fail "the gate of $fighter did not return to its rail in 4000 steps"
         }
+        set slope [expr {[current {*}$c $puller $vdd $drive $shifts] / $cgate}]
+        set dt [expr {$half - $time}]
+        if {$slope * $dt > 0.005} {
+            set dt [expr {0.005 / $slope}]
+        }
+        set drive [expr {max(0.0, $drive - $slope * $dt)}]
+        set next [current {*}$c $fighter $drive $vdd $shifts]
+        set charge [expr {$charge + 0.5 * ($flow + $next) * $dt}]
+        set flow $next
+        set time [expr {$time + $dt}]
     }
-    return [expr {$sum * $until / $steps}]
+    return [list $time $charge]
 }
 
 # INB while the two devices of its inverter both conduct
