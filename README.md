@@ -10,13 +10,14 @@ The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, an
 make signoff    # netlist and layout of the committed driver from source, then signoff run signoff/driver.toml
 make test       # device tables, then the project's tests
 make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
-make agreement  # zarin agreement, the sized drivers against ngspice, build/agreement.txt
+make agreement  # zarin agreement, the sized drivers against ngspice at four corners, build/agreement.txt
+make sized-check  # the tool's sizing as the schematic of a copy, signoff sim of the binding rows, build/sized-check/table.txt
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-The tool's commands are `bin/zarin char`, `bin/zarin size driver` and `bin/zarin agreement`, and `bin/zarin help` gives their usage.
+The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver` and `bin/zarin sized-check`, and `bin/zarin help` gives their usage.
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 36 min 28 s on 23 December 2026 (commit 42e24fe). Of that, signoff gave 1001 s to the benches of the sign-off run and 498 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 46 min 21 s on 23 December 2026 (commit 6a3ccd2). Of that, signoff gave 768 s to the benches of the sign-off run and 981 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
