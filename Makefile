@@ -3,22 +3,29 @@
 # ============================================================================
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-NETLIST  := build/xschem/zd_driver.spice
-GDS      := build/gds/zd_driver.gds
+# The signed-off driver and a second sizing that is drawn and extracted only.
+CELLS    := zd_driver zd_driver_40p
+ZARIN    := bin/zarin $(wildcard lib/zarin/*.tcl)
 
 .PHONY: all netlist layout char size agreement sized-check signoff test clean
 
 all: netlist layout
 
 # ----------------------------------------------------------------------------
-# Schematic netlist
+# Schematic, symbol and datasheet, and the schematic netlist
 # ----------------------------------------------------------------------------
 # xschem may exit 1 without a netlist where HOME has no .xschem folder.
-netlist: $(NETLIST)
+netlist: $(CELLS:%=build/xschem/%.spice)
 
-$(NETLIST): xschem/zd_driver.sch
+# The generated schematic is compared with the committed one after the
+# netlist is made, so make keeps it.
+.PRECIOUS: build/bench/%.sch
+
+build/bench/%.sch: design/%.params $(ZARIN)
+	bin/zarin bench driver -params $< -o build/bench
+
+build/xschem/%.spice: build/bench/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(dir $@) -N $(notdir $@) $<
@@ -27,12 +34,10 @@ $(NETLIST): xschem/zd_driver.sch
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(CELLS:%=build/gds/%.gds)
 
-$(GDS): layout/zd_driver.tcl
-	@mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zd_driver.tcl </dev/null
-	@test -s $@
+build/gds/%.gds: design/%.params layout/zd_driver.tcl $(ZARIN)
+	bin/zarin layout driver -params $< -o build
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -45,8 +50,13 @@ char:
 # ----------------------------------------------------------------------------
 # Sizing and its agreement with ngspice
 # ----------------------------------------------------------------------------
+# CI sizes the driver afresh, and signoff compares the result with the
+# committed design/zd_driver.params.
 size: char
 	bin/zarin size driver -vdd 0.4 -cload 10p -fclk 160k -o build/zd_driver.params
+
+build/zd_driver.params:
+	$(MAKE) size
 
 agreement: char
 	bin/zarin agreement
@@ -75,7 +85,7 @@ sized-check:
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: all
+signoff: all build/zd_driver.params
 	signoff run signoff/driver.toml
 
 test: netlist char

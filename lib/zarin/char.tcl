@@ -252,13 +252,13 @@ proc zarin::char::plan {args} {
         switch -glob -- $word {
             -l - -kit - -j {
                 if {![llength $args]} {
-                    zarin::fail "option $word needs a value"
+                    zarin::usage_fail "option $word needs a value"
                 }
                 set args [lassign $args value]
                 dict set options $word $value
             }
             -* {
-                zarin::fail "unknown option '$word' (expected -l, -kit or -j)"
+                zarin::usage_fail "unknown option '$word' (expected -l, -kit or -j)"
             }
             default {
                 if {$word ni $devices} {
@@ -270,7 +270,7 @@ proc zarin::char::plan {args} {
 
     set kit [zarin::kit::resolve [dict get $options -kit]]
     if {![llength $devices]} {
-        zarin::fail "no device given (for example nfet_01v8_lvt)"
+        zarin::usage_fail "no device given (for example nfet_01v8_lvt)"
     }
     set models {}
     foreach device $devices {

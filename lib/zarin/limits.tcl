@@ -158,7 +158,7 @@ proc zarin::limits::read_limits {path} {
         if {$table eq "spec"} {
             set entry [lindex $specs end]
             switch -- $key {
-                name - figure - unit - statistic {
+                name - figure - unit - statistic - about {
                     dict set entry $key [expect $place $key $value string]
                 }
                 min - max - samples {
@@ -233,13 +233,16 @@ proc zarin::limits::read_limits {path} {
         fail $path "has no \[\[spec\]\] entry"
     }
 
-    set supplies {}
+    # supply, process and temperature of the corners that give them
+    set settings [dict create supplies {} processes {} temperatures {}]
     foreach corner $corners {
-        if {[dict exists $corner vdd]} {
-            dict set supplies [dict get $corner name] [dict get $corner vdd]
+        foreach {setting key} {supplies vdd processes process temperatures temp} {
+            if {[dict exists $corner $key]} {
+                dict set settings $setting [dict get $corner name] [dict get $corner $key]
+            }
         }
     }
-    return [dict create path $path corners $names labels $labels rows $rows supplies $supplies]
+    return [dict merge [dict create path $path corners $names labels $labels rows $rows] $settings]
 }
 
 # The conditions of a row's inline table at = {vdd = 0.3, ...} as a dict.

@@ -10,7 +10,7 @@ namespace eval zarin::netlist {}
 
 proc zarin::netlist::command {args} {
     if {[lindex $args 0] ne "driver"} {
-        zarin::fail "unknown block '[lindex $args 0]' (zarin netlist writes: driver)"
+        zarin::usage_fail "unknown block '[lindex $args 0]' (zarin netlist writes: driver)"
     }
     set options [dict create -params build/zd_driver.params -o ""]
     set options [zarin::options $options [lrange $args 1 end]]

@@ -1516,7 +1516,7 @@ proc zarin::size::refuse {refusals} {
 proc zarin::size::command {args} {
     variable root
     if {[lindex $args 0] ne "driver"} {
-        zarin::fail "unknown block '[lindex $args 0]' (zarin size sizes: driver)"
+        zarin::usage_fail "unknown block '[lindex $args 0]' (zarin size sizes: driver)"
     }
     set options [dict create -kit sky130A -o "" -tables [zarin::char::default_folder] \
         -limits [file join $root signoff driver.limits.toml]]
@@ -1525,7 +1525,7 @@ proc zarin::size::command {args} {
     while {[llength $words]} {
         set words [lassign $words option]
         if {$option ni {-vdd -cload -fclk -kit -o -tables -limits}} {
-            zarin::fail "unknown option '$option'"
+            zarin::usage_fail "unknown option '$option'"
         }
         if {![llength $words]} {
             zarin::fail "$option needs a value"
@@ -1716,5 +1716,6 @@ proc zarin::size::read_params {path} {
         dict set ordered $device [dict get $devices $device]
     }
     return [dict create design [dict create devices $ordered cb_side_um [dict get $values cb_side]] \
-        predicted [dict filter $values key fall rise energy vgn vgp]]
+        predicted [dict filter $values key fall rise energy vgn vgp] \
+        request [dict filter $values key kit vdd cload fclk]]
 }

@@ -18,16 +18,23 @@ proc zarin::fail {message} {
     return -code error -errorcode {ZARIN} $message
 }
 
+# A command given the wrong words. bin/zarin prints the usage after these
+# messages only.
+proc zarin::usage_fail {message} {
+    set ::zarin::wrong_usage 1
+    return -code error -errorcode {ZARIN} $message
+}
+
 # Options given as pairs over a dict of defaults. An unknown option or one
 # without its value is an error.
 proc zarin::options {defaults words} {
     while {[llength $words]} {
         set words [lassign $words option]
         if {![dict exists $defaults $option]} {
-            zarin::fail "unknown option '$option'"
+            zarin::usage_fail "unknown option '$option'"
         }
         if {![llength $words]} {
-            zarin::fail "$option needs a value"
+            zarin::usage_fail "$option needs a value"
         }
         set words [lassign $words value]
         dict set defaults $option $value

@@ -1,0 +1,293 @@
+# ============================================================================
+# benchdriver.test -- schematic, symbol and datasheet of zarin bench driver
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval benchtest {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $root build tests benchdriver[pid]]
+    variable cases   [file join $root tests cases]
+    variable grid    0.005
+}
+lappend auto_path [file join $benchtest::root lib]
+package require zarin
+
+testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists env(PDK_ROOT)]}]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc benchtest::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+proc benchtest::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# bin/zarin with its exit code and output, the root taken out
+proc benchtest::zarin {args} {
+    variable root
+    set status [catch {exec [info nameofexecutable] [file join $root bin zarin] {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind process code
+    }
+    return [list $code [string map [list $root/ ""] $output]]
+}
+
+# zarin bench driver into a fresh folder of the scratch area
+proc benchtest::bench {folder args} {
+    variable scratch
+    set folder [file join $scratch $folder]
+    file delete -force $folder
+    return [list $folder {*}[zarin bench driver -o $folder {*}$args]]
+}
+
+# exit code, first line of the output and the files left in the folder
+proc benchtest::refused {params} {
+    lassign [bench refused -params [case $params]] folder code output
+    return [list $code [lindex [split $output \n] 0] [glob -nocomplain -tails -directory $folder *]]
+}
+
+# the files of a folder with their text
+proc benchtest::contents {folder} {
+    set found {}
+    foreach path [lsort [glob -directory $folder *]] {
+        lappend found [file tail $path] [read $path]
+    }
+    return $found
+}
+
+# the schematic netlisted by xschem in batch, as make netlist does
+proc benchtest::netlist {schematic} {
+    global env
+    file mkdir [file join $env(HOME) .xschem]
+    set folder [file dirname $schematic]
+    set name [file rootname [file tail $schematic]].spice
+    exec xschem -n -s -q -x --rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
+        --tcl {set top_is_subckt 1; set undo_type memory} -o $folder -N $name $schematic 2>@1
+    return [read [file join $folder $name]]
+}
+
+# Each device of a netlist as its nodes, model, W, L and nf, continuations
+# joined.
+proc benchtest::devices {text} {
+    set found {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        if {![regexp {^X(\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$} $line -> name nodes model rest]} {
+            continue
+        }
+        set size {}
+        foreach key {W L nf} {
+            if {[regexp "(?:^|\\s)$key=(\\S+)" $rest -> value]} {
+                dict set size $key $value
+            }
+        }
+        dict set found $name [list [regexp -all -inline {\S+} $nodes] $model $size]
+    }
+    return $found
+}
+
+# The devices that a params file should give: the nets of topology A and the
+# drawn sizes.
+proc benchtest::expected {params} {
+    set design [dict get [zarin::size::read_params $params] design]
+    set found {}
+    dict for {device size} [zarin::layout::drawn $design] {
+        set shape [dict create W [dict get $size W] L [dict get $size L]]
+        if {[dict exists $size nf]} {
+            dict set shape nf [dict get $size nf]
+            lassign [dict get $zarin::size::topology $device] polarity drain gate source body
+            set nodes [list $drain $gate $source $body]
+        } else {
+            set nodes [expr {$device eq "CN" ? {XN IN} : {XP IN}}]
+        }
+        dict set found $device [list $nodes [dict get $size model] $shape]
+    }
+    return $found
+}
+
+# differences of two device lists, sizes compared as numbers
+proc benchtest::compare {found expected} {
+    set differences {}
+    foreach device [lsort [dict keys $expected]] {
+        if {![dict exists $found $device]} {
+            lappend differences "$device missing"
+            continue
+        }
+        lassign [dict get $found $device] nodes model size
+        lassign [dict get $expected $device] nodes_expected model_expected size_expected
+        if {$nodes ne $nodes_expected || $model ne $model_expected} {
+            lappend differences "$device $nodes $model, expected $nodes_expected $model_expected"
+        }
+        dict for {key value} $size_expected {
+            if {![dict exists $size $key] || abs([dict get $size $key] - $value) > 1e-9} {
+                lappend differences "$device $key [dict get $size $key], expected $value"
+            }
+        }
+    }
+    foreach device [dict keys $found] {
+        if {![dict exists $expected $device]} {
+            lappend differences "$device not expected"
+        }
+    }
+    return $differences
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+test benchdriver-1.1 {two runs on the committed params give the same three files, byte for byte} -body {
+    lassign [benchtest::bench twice -params [file join $benchtest::root design zd_driver.params]] folder
+    set first [benchtest::contents $folder]
+    benchtest::zarin bench driver -o $folder -params [file join $benchtest::root design zd_driver.params]
+    list [dict keys $first] [expr {$first eq [benchtest::contents $folder]}]
+} -result {{zd_driver.sch zd_driver.sym zd_driver.yaml} 1}
+
+test benchdriver-1.2 {every file opens with the note, after the version line in xschem files} -body {
+    lassign [benchtest::bench note -params [file join $benchtest::root design zd_driver.params]] folder
+    lmap name {zd_driver.sch zd_driver.sym zd_driver.yaml} {
+        set lines [split [benchtest::read [file join $folder $name]] \n]
+        set at [expr {[string match *.yaml $name] ? 0 : 1}]
+        list [string match {v {xschem version=*}} [lindex $lines 0]] [lindex $lines $at]
+    }
+} -result {{1 {# zd_driver.sch -- written by zarin bench driver from design/zd_driver.params}}\
+    {1 {# zd_driver.sym -- written by zarin bench driver from design/zd_driver.params}}\
+    {0 {# zd_driver.yaml -- written by zarin bench driver from design/zd_driver.params and signoff/driver.limits.toml}}}
+
+test benchdriver-1.3 {the cell is named after the params file unless -cell is given} -body {
+    lassign [benchtest::bench named -params [file join $benchtest::root design zd_driver_40p.params]] folder
+    set named [lsort [glob -tails -directory $folder *]]
+    lassign [benchtest::bench given -params [file join $benchtest::root design zd_driver_40p.params] -cell zd_wide] folder
+    list $named [lsort [glob -tails -directory $folder *]]
+} -result {{zd_driver_40p.sch zd_driver_40p.sym zd_driver_40p.yaml} {zd_wide.sch zd_wide.sym zd_wide.yaml}}
+
+# ----------------------------------------------------------------------------
+# Refused params
+# ----------------------------------------------------------------------------
+
+test benchdriver-2.1 {a missing params file is refused and nothing is written} -body {
+    benchtest::refused benchdriver_none.params
+} -result {1 {zarin bench: cannot read tests/cases/benchdriver_none.params} {}}
+
+test benchdriver-2.2 {a garbled line is refused and nothing is written} -body {
+    benchtest::refused benchdriver_garbled.params
+} -result {1 {zarin bench: tests/cases/benchdriver_garbled.params:10: cannot read 'MTN      w 6.9      l 0.35   nf two'} {}}
+
+test benchdriver-2.3 {a params file without MRN is refused and nothing is written} -body {
+    benchtest::refused benchdriver_no_mrn.params
+} -result {1 {zarin bench: tests/cases/benchdriver_no_mrn.params gives no size for MRN} {}}
+
+test benchdriver-2.4 {a device that topology A lacks is refused and nothing is written} -body {
+    benchtest::refused benchdriver_unknown.params
+} -result {1 {zarin bench: tests/cases/benchdriver_unknown.params:19: device line 'MXX w 2 l 0.35 nf 1' cannot be used} {}}
+
+test benchdriver-2.5 {a cell name that cannot name a subcircuit is refused} -body {
+    lassign [benchtest::bench refused -cell 40p] folder code output
+    list $code [lindex [split $output \n] 0] [file exists $folder]
+} -result {1 {zarin bench: cell name '40p' cannot name a subcircuit (letters, digits and _ only)} 0}
+
+# ----------------------------------------------------------------------------
+# Schematic netlist
+# ----------------------------------------------------------------------------
+
+test benchdriver-3.1 {the schematic netlists to the subcircuit with the nets and drawn sizes} -constraints xschem -body {
+    set params [file join $benchtest::root design zd_driver.params]
+    lassign [benchtest::bench netlist -params $params] folder
+    set text [benchtest::netlist [file join $folder zd_driver.sch]]
+    list [regexp -line -inline {^\.subckt.*$} $text] \
+        [benchtest::compare [benchtest::devices $text] [benchtest::expected $params]]
+} -result {{{.subckt zd_driver IN OUT VDD VSS}} {}}
+
+test benchdriver-3.2 {zd_driver_40p matches zarin netlist but for the grid, W within nf times half a grid step} -constraints xschem -body {
+    set params [file join $benchtest::root design zd_driver_40p.params]
+    lassign [benchtest::bench netlist40 -params $params] folder
+    set schematic [benchtest::devices [benchtest::netlist [file join $folder zd_driver_40p.sch]]]
+    set sized [benchtest::devices [zarin::size::netlist [dict get [zarin::size::read_params $params] design]]]
+    set differences {}
+    dict for {device entry} $sized {
+        lassign $entry nodes model size
+        lassign [dict get $schematic $device] nodes_drawn model_drawn size_drawn
+        set fingers [expr {[dict exists $size nf] ? [dict get $size nf] : 1}]
+        if {$nodes ne $nodes_drawn || $model ne $model_drawn
+                || [dict get $size L] != [dict get $size_drawn L]
+                || abs([dict get $size W] - [dict get $size_drawn W]) > $fingers * $benchtest::grid / 2 + 1e-9} {
+            lappend differences "$device $entry against [dict get $schematic $device]"
+        }
+    }
+    list [dict size $schematic] [regexp -inline {\.subckt \S+} [benchtest::read [file join $folder zd_driver_40p.spice]]] $differences
+} -result {14 {{.subckt zd_driver_40p}} {}}
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+test benchdriver-4.1 {the datasheet gives the four pins with their kind} -body {
+    lassign [benchtest::bench sheet -params [file join $benchtest::root design zd_driver.params]] folder
+    set text [benchtest::read [file join $folder zd_driver.yaml]]
+    regexp {\npins:\n(.*?)\n\n} $text -> pins
+    lmap {all name type direction} [regexp -all -inline -line \
+            {^  (\w+):\n(?:    .*\n)*?    type: (\w+)\n    direction: (\w+)$} $pins] {
+        list $name $type $direction
+    }
+} -result {{IN digital input} {OUT digital output} {VDD power inout} {VSS ground inout}}
+
+test benchdriver-4.2 {the default conditions take the supply of the corners and the params' load and clock} -body {
+    set text [benchtest::read [file join $benchtest::scratch sheet zd_driver.yaml]]
+    regexp {\ndefault_conditions:\n(.*?)\n\n} $text -> conditions
+    lmap {all name value} [regexp -all -inline -line {^  (\w+):\n(?:    .*\n)*?    typical: (\S+)$} $conditions] {
+        list $name $value
+    }
+} -result {{vdd 0.4} {corner tt} {temperature 27} {cload 1.0e-11} {fclk 160000}}
+
+test benchdriver-4.3 {every row of the limits file is a parameter with its limit and bench} -body {
+    set text [benchtest::read [file join $benchtest::scratch sheet zd_driver.yaml]]
+    set limits [zarin::limits::read_limits [file join $benchtest::root signoff driver.limits.toml]]
+    set missing {}
+    dict for {name spec} [dict get $limits rows] {
+        if {![regexp "\n  $name:\n(.*?)(\n\n|$)" $text -> block]} {
+            lappend missing "$name absent"
+            continue
+        }
+        lassign [split [dict get $spec figure] .] bench result
+        if {[dict get $spec size]} {
+            set tool "magic_area"
+        } else {
+            set tool "template: benches/$bench.spice"
+        }
+        if {[string first $tool $block] < 0} {
+            lappend missing "$name without $tool"
+        }
+        foreach {key word} {min minimum max maximum} {
+            if {[dict exists $spec $key] && [dict get $spec statistic] eq ""
+                    && ![regexp "$word:\n          value: [dict get $spec $key]\n" $block]} {
+                lappend missing "$name without $word [dict get $spec $key]"
+            }
+        }
+    }
+    set parameters [lindex [regexp -inline {\nparameters:\n.*} $text] 0]
+    list [expr {[llength [regexp -all -inline -line {^  \w+:$} $parameters]] == [dict size [dict get $limits rows]]}] $missing
+} -result {1 {}}
+
+test benchdriver-4.4 {the yield row is judged on the mean of its samples} -body {
+    set text [benchtest::read [file join $benchtest::scratch sheet zd_driver.yaml]]
+    regexp {\n  yield:\n(.*?)\n\n} $text -> block
+    list [regexp {typical:\n          value: 0.95\n          calculation: average\n          limit: above} $block] \
+        [regexp {collate: iterations} $block] [regexp {maximum: 40} $block]
+} -result {1 1 1}
+
+test benchdriver-4.5 {numbers in exponent form carry a point, as YAML 1.1 reads floats} -body {
+    lmap value {1e-11 5e-7 160000.0 0.95 -20 1.6e5} {zarin::bench::number $value}
+} -result {1.0e-11 5.0e-07 160000 0.95 -20 160000}
+
+file delete -force $benchtest::scratch
+cleanupTests

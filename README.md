@@ -15,7 +15,7 @@ make sized-check  # the tool's sizing as the schematic of a copy, signoff sim of
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver` and `bin/zarin sized-check`, and `bin/zarin help` gives their usage.
+The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check` and `bin/zarin bench driver`, and `bin/zarin help` gives their usage. `bin/zarin bench driver` writes the xschem schematic, the symbol and a CACE datasheet (format 5.2) of a params file into build/bench, with the drawn sizes that the layout takes.
 
 On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 46 min 21 s on 23 December 2026 (commit 6a3ccd2). Of that, signoff gave 768 s to the benches of the sign-off run and 981 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
