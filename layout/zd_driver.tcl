@@ -25,24 +25,6 @@ if {![info exists zd_driver_inner]} {
 # MIM-to-MIM spacing: capm edge of CN to capm edge of CP (rule capm.2a: 0.84).
 set mim_gap 2.0
 
-# Device sizes: W is the total width, split over nf fingers.
-set SIZES [dict create \
-    MN  {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
-    MP  {model pfet_01v8_lvt W 40  L 0.35 nf 8} \
-    MRN {model pfet_01v8_lvt W 3   L 0.35 nf 1} \
-    MTN {model pfet_01v8_lvt W 5   L 0.35 nf 1} \
-    MDN {model nfet_01v8_lvt W 6   L 0.35 nf 1} \
-    MRP {model nfet_01v8_lvt W 20  L 0.35 nf 4} \
-    MTP {model nfet_01v8_lvt W 5   L 0.35 nf 1} \
-    MUP {model pfet_01v8_lvt W 4   L 0.5  nf 1} \
-    MIP {model pfet_01v8_lvt W 6   L 0.35 nf 1} \
-    MIN {model nfet_01v8_lvt W 3   L 0.35 nf 1} \
-    MBX {model nfet_01v8_lvt W 2   L 0.35 nf 1} \
-    MBS {model nfet_01v8_lvt W 2   L 0.35 nf 1} \
-    CN  {model cap_mim_m3_1  W 31.4 L 31.4} \
-    CP  {model cap_mim_m3_1  W 31.4 L 31.4} \
-]
-
 # Strip nets of each transistor (strips alternate even/odd from the left),
 # which strips tie the device's guard ring (body, none where another device's
 # strip ties the shared well), and, for reading, the gate net (gates are wired
@@ -70,16 +52,90 @@ set WIRE [dict create \
     ring 0.6  tap_gap 0.4  well_gap 1.4 \
 ]
 
-# Floorplan anchors (y of row A's ring bottoms is 0).
+# Floorplan spacings (y of row A's ring bottoms is 0).
 set PLAN [dict create \
-    axis_gap 1.0  rowB_gate_y -5.0  MN_x -3.0  MP_x 6.0 \
-    c1b_y 8.85  c1a_y 9.75  via3_y 11.0  capm_bottom 13.0  ring_margin 1.2 \
+    axis_gap 1.0  row_clear 1.2  rowB_gap 0.7  via3_rise 1.25  capm_rise 2.0 \
+    ring_margin 1.2 \
 ]
 
-set GDS_OUT   build/gds/zd_driver.gds
-set LEF_OUT   build/lef/zd_driver.lef
-set WELLS_OUT build/gds/wells.inc
-set TOP zd_driver
+# ----------------------------------------------------------------------------
+# Sizes file
+# ----------------------------------------------------------------------------
+# ZARIN_SIZES names a Tcl file that sets TOP, GDS_OUT, LEF_OUT, WELLS_OUT and
+# SIZES. W is the total width of a device and finger its width per finger,
+# already on the grid. A capacitor's W and L are the sides of its capm.
+
+proc read_sizes {} {
+    global env NETS
+    if {![info exists env(ZARIN_SIZES)]} {
+        error "ZARIN_SIZES names no sizes file"
+    }
+    set path $env(ZARIN_SIZES)
+    if {![file isfile $path]} {
+        error "no sizes file $path"
+    }
+    uplevel #0 [list source $path]
+    foreach var {TOP GDS_OUT LEF_OUT WELLS_OUT SIZES} {
+        if {![info exists ::$var]} { error "$path sets no $var" }
+    }
+    foreach name [dict keys $NETS] {
+        check_transistor $path $name
+    }
+    foreach name {CN CP} {
+        check_capacitor $path $name
+    }
+    # CP is drawn as CN reflected, so the two must be the same size.
+    foreach key {W L} {
+        if {[dict get $::SIZES CN $key] != [dict get $::SIZES CP $key]} {
+            error "$path: CN and CP differ in $key"
+        }
+    }
+}
+
+proc size_of {path name keys} {
+    if {![dict exists $::SIZES $name]} { error "$path gives no size for $name" }
+    set s [dict get $::SIZES $name]
+    foreach key $keys {
+        if {![dict exists $s $key]} { error "$path gives $name no $key" }
+    }
+    return $s
+}
+
+proc on_grid {v} { expr {abs($v / 0.005 - round($v / 0.005)) < 1e-6} }
+
+proc check_transistor {path name} {
+    set s [size_of $path $name {model W L nf finger}]
+    dict with s {
+        if {![string is integer -strict $nf] || $nf < 1} {
+            error "$path: $name has $nf fingers"
+        }
+        if {![on_grid $finger] || ![on_grid $L]} {
+            error "$path: $name is off the 5 nm grid (finger $finger, L $L)"
+        }
+        if {abs($finger * $nf - $W) > 0.001} {
+            error "$path: $name has W $W, not $nf fingers of $finger"
+        }
+        if {$finger < 0.42} {
+            error "$path: $name has a finger of $finger um, below 0.42 um"
+        }
+        # Below 0.26 um the kit's generator puts the gate contacts of a
+        # multi-finger device top and bottom by turns, and the gate bar
+        # reaches only the top row.
+        if {$nf > 1 && $L < 0.26} {
+            error "$path: $name has $nf fingers at L $L, below 0.26 um"
+        }
+    }
+}
+
+proc check_capacitor {path name} {
+    set s [size_of $path $name {model W L}]
+    dict with s {
+        if {$model ne "cap_mim_m3_1"} { error "$path: $name is a $model" }
+        if {![on_grid $W] || ![on_grid $L] || $W < 2.0 || $L < 2.0} {
+            error "$path: $name of $W by $L um is refused"
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers (all coordinates in microns, snapped to the 5 nm grid)
@@ -181,7 +237,7 @@ proc generate {name} {
         set params [dict create w [dict get $s W] l [dict get $s L]]
     } else {
         set nf [dict get $s nf]
-        set params [dict create w [expr {[dict get $s W] / double($nf)}] \
+        set params [dict create w [dict get $s finger] \
             l [dict get $s L] nf $nf topc 1 botc 0 guard 1]
     }
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] $params]
@@ -204,13 +260,15 @@ proc generate {name} {
     property FIXED_BBOX {}
     set GEO($name,diff) [layer_box [expr {$pfet ? "pdiff,pdiffc,pfetlvt" : "ndiff,ndiffc,nfetlvt"}]]
     lassign $GEO($name,diff) dx0 dy0 dx1 dy1
-    set pitch [expr {[dict get $s L] + 0.29}]
+    # End strips sit 0.145 in from the diffusion's ends (contact plus surround).
+    set pitch [expr {($dx1 - $dx0 - 0.29) / $nf}]
     set GEO($name,strips) {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend GEO($name,strips) [expr {$dx0 + 0.145 + $i * $pitch}]
     }
     set GEO($name,pitch) $pitch
-    set GEO($name,gate_y) [expr {$dy1 + ($pfet ? 0.32 : 0.275)}]
+    lassign [layer_box pc] -> cy0 -> cy1
+    set GEO($name,gate_y) [expr {($cy0 + $cy1) / 2.0}]
     set GEO($name,tap) [expr {[lindex $GEO($name,ring) 2] + 0.085}]
 }
 
@@ -386,7 +444,7 @@ proc build_devices {} {
 # ----------------------------------------------------------------------------
 
 proc place_devices {} {
-    global PLAN WIRE GEO POS mim_gap XY
+    global PLAN WIRE GEO POS mim_gap XY TRACK_Y
     set g [dict get $WIRE tap_gap]
     set half [dict get $PLAN axis_gap]   ;# tap edge to the axis
     # Row A, left of the axis: substrate nFETs, then the XN n-well pair.
@@ -398,16 +456,45 @@ proc place_devices {} {
     set XY(dnw_left) [expr {$x + 0.5}]
     set x [pack {MTP MRP MBX MBS} [expr {$XY(dnw_left) + 1.03 + 0.4}] 1 0 $g]
     set XY(dnw_right) [expr {$x + 0.4 + 1.03}]
-    # Row B: output devices either side of the OUT track.
-    set yg [dict get $PLAN rowB_gate_y]
-    place MN [dict get $PLAN MN_x] [expr {$yg - $GEO(MN,gate_y)}]
-    place MP [dict get $PLAN MP_x] [expr {$yg - $GEO(MP,gate_y)}]
-    # MIM pair: CP is CN reflected about x = 0.
+    set XY(channel) [list [tap_edge MIN right] [tap_edge MIP left]]
+    row_tracks
+
+    # Row B: output devices either side of the axis, under the VSS rail.
+    set yg [expr {$TRACK_Y(VSS) - [dict get $WIRE rail]/2.0 - [dict get $PLAN rowB_gap]}]
+    place MN [expr {-$half - $GEO(MN,tap)}] [expr {$yg - $GEO(MN,gate_y)}]
+    place MP [expr {$half + 0.18 + $GEO(MP,tap)}] [expr {$yg - $GEO(MP,gate_y)}]
+    set o [dict get $WIRE out]
+    set rb [expr {min([lindex [ring_abs MN] 1], [lindex [ring_abs MP] 1])}]
+    set TRACK_Y(T1B) [expr {$rb - 0.5 - $o/2.0}]
+    set TRACK_Y(T2B) [expr {$TRACK_Y(T1B) - $o - 0.4}]
+    set TRACK_Y(T1B,w) $o; set TRACK_Y(T2B,w) $o
+    set XY(ring_bottom) [expr {$TRACK_Y(T2B) - $o/2.0 - 0.8}]
+
+    # MIM pair over the tracks: CP is CN reflected about x = 0.
+    set XY(via3_y) [expr {$TRACK_Y(c1a) + [dict get $PLAN via3_rise]}]
     lassign $GEO(CN,capm) cx0 cy0 cx1 cy1
-    set ycap [expr {[dict get $PLAN capm_bottom] - $cy0}]
+    set ycap [expr {$XY(via3_y) + [dict get $PLAN capm_rise] - $cy0}]
     set xcn [expr {-($mim_gap / 2.0) - $cx1}]
     place CN $xcn $ycap
     place CP [expr {-$xcn}] $ycap 1
+}
+
+# Track centre lines of row A: T1, T2 and the rails below it, c1b and c1a
+# above its tallest device.
+proc row_tracks {} {
+    global TRACK_Y WIRE PLAN
+    set t [dict get $WIRE track]; set tg [dict get $WIRE track_gap]
+    set TRACK_Y(T1) [expr {-0.5 - $t/2.0}]
+    set TRACK_Y(T2) [expr {$TRACK_Y(T1) - $t - $tg}]
+    set rail [dict get $WIRE rail]
+    set TRACK_Y(VDD) [expr {$TRACK_Y(T2) - $t/2.0 - 0.4 - $rail/2.0}]
+    set TRACK_Y(VSS) [expr {$TRACK_Y(VDD) - $rail - 0.4}]
+    set TRACK_Y(VDD,w) $rail; set TRACK_Y(VSS,w) $rail
+    set top [tcl::mathfunc::max {*}[lmap name {MRN MTN MDN MIN MIP MUP MTP MRP MBX MBS} {
+        expr {[lindex [ring_abs $name] 3] + 0.085}
+    }]]
+    set TRACK_Y(c1b) [expr {$top + [dict get $PLAN row_clear] + $t/2.0}]
+    set TRACK_Y(c1a) [expr {$TRACK_Y(c1b) + $t + $tg}]
 }
 
 # ----------------------------------------------------------------------------
@@ -430,7 +517,8 @@ proc draw_wells {} {
     # One VDD n-well: MIP, MUP, MP and the deep n-well's ring.
     set left [expr {[tap_edge MIP left] - 0.18}]
     set bottom [expr {[lindex [ring_abs MP] 1] - 0.085 - 0.18}]
-    rect nwell $left $bottom [expr {$d2 + 0.4}] [expr {$d3 + 0.4}]
+    set right [expr {max($d2 + 0.4, [tap_edge MP right] + 0.18)}]
+    rect nwell $left $bottom $right [expr {$d3 + 0.4}]
     set XY(pw_well) [list [expr {$d0+1.03}] [expr {$d1+1.03}] [expr {$d2-1.03}] [expr {$d3-1.03}]]
     box values {*}[lmap v $XY(pw_well) {um $v}]
     erase nwell
@@ -445,24 +533,7 @@ proc draw_wells {} {
 # ----------------------------------------------------------------------------
 
 proc wire_rows {} {
-    global TRACK_Y PLAN XY WIRE
-    # Track centre lines.
-    set t [dict get $WIRE track]; set tg [dict get $WIRE track_gap]
-    set TRACK_Y(T1) [expr {-0.5 - $t/2.0}]
-    set TRACK_Y(T2) [expr {$TRACK_Y(T1) - $t - $tg}]
-    set rail [dict get $WIRE rail]
-    set TRACK_Y(VDD) [expr {$TRACK_Y(T2) - $t/2.0 - 0.4 - $rail/2.0}]
-    set TRACK_Y(VSS) [expr {$TRACK_Y(VDD) - $rail - 0.4}]
-    set TRACK_Y(VDD,w) $rail; set TRACK_Y(VSS,w) $rail
-    set TRACK_Y(c1a) [dict get $PLAN c1a_y]
-    set TRACK_Y(c1b) [dict get $PLAN c1b_y]
-    set o [dict get $WIRE out]
-    set rb [expr {min([lindex [ring_abs MN] 1], [lindex [ring_abs MP] 1])}]
-    set TRACK_Y(T1B) [expr {$rb - 0.5 - $o/2.0}]
-    set TRACK_Y(T2B) [expr {$TRACK_Y(T1B) - $o - 0.4}]
-    set TRACK_Y(T1B,w) $o; set TRACK_Y(T2B,w) $o
-    set XY(ring_bottom) [expr {$TRACK_Y(T2B) - $o/2.0 - 0.8}]
-
+    global TRACK_Y XY
     # Row A: where each strip net lands.
     set T1 $TRACK_Y(T1); set T2 $TRACK_Y(T2)
     set VDD $TRACK_Y(VDD); set VSS $TRACK_Y(VSS)
@@ -517,6 +588,7 @@ proc route_GP {} {
     global TRACK_Y XY WIRE
     # V_GP: m3 from T2 (MTP, MUP drains) down to MP's gate bar.
     set x [expr {$XY(dnw_left) - 0.2}]
+    set XY(gp_x) $x
     set yb [lindex [gate_bar MP $x] 2]
     vwire m3 $x $yb $TRACK_Y(T2) [dict get $WIRE m3]
     stack13 $x $yb
@@ -524,17 +596,17 @@ proc route_GP {} {
 }
 
 proc route_INB {} {
-    global TRACK_Y WIRE
+    global TRACK_Y WIRE XY
     # Gates of MTN, MDN, MUP, MTP on c1a; V_INB down to T2 (MIN, MIP drains).
     foreach name {MTN MDN MUP MTP} { on_track c1a INB [gate_riser $name $TRACK_Y(c1a)] }
-    set x -0.6   ;# between MIN and MIP, left of the IN via stack
+    set x [expr {[lindex $XY(channel) 0] + 0.4}]
     vwire m3 $x $TRACK_Y(T2) $TRACK_Y(c1a) [dict get $WIRE m3]
     via2_at $x $TRACK_Y(c1a); on_track c1a INB $x
     via2_at $x $TRACK_Y(T2);  on_track T2 INB $x
 }
 
 proc route_IN {} {
-    global TRACK_Y GEO POS WIRE
+    global TRACK_Y GEO POS WIRE XY
     # IN spine: m4 between the bottom-plate contacts of CN and CP, down to c1b.
     set xa [expr {[lindex $POS(CN) 0] + [lindex $GEO(CN,bot) 0]}]
     set xb [expr {[lindex $POS(CN) 0] + [lindex $GEO(CN,bot) 2]}]
@@ -542,25 +614,35 @@ proc route_IN {} {
     set xs [expr {max(abs($xa), abs($xb))}]
     set y $TRACK_Y(c1b)
     rect m4 [expr {-$xs}] [expr {$y - 0.165}] $xs $ytop
-    # m4 -> m3 at x = 0.3, m3 -> m2 (c1b) at x = 0.9.
-    via3_at 0.3 $y
-    hwire m3 0.3 0.9 $y 0.32
-    via2_at 0.9 $y; on_track c1b IN 0.9
+    # m4 to m3 on the spine, m3 to m2 (c1b) at the channel's right side.
+    set x2 [expr {[lindex $XY(channel) 1] - 0.28}]
+    set x3 [expr {$x2 - 0.6}]
+    via3_at $x3 $y
+    hwire m3 $x3 $x2 $y 0.32
+    via2_at $x2 $y; on_track c1b IN $x2
     foreach name {MIP MRP} { on_track c1b IN [gate_riser $name $y] }
     return [list 0 [expr {$y + 1.5}]]
 }
 
-proc route_supplies {} {
+proc route_VDD {} {
     global TRACK_Y XY WIRE
     # dnwell ring tie: T1 (VDD from MUP) over the ring's left side.
     set x [expr {$XY(dnw_left) + 0.315}]
     mcon_at $x $TRACK_Y(T1)
     via1_at $x $TRACK_Y(T1); on_track T1 VDD $x
-    # MP's VDD (T2B) up to the VDD rail.
+    # MP's VDD (T2B) up to the VDD rail. The riser steps right past the m3
+    # of GP and of MBX's gate, which cross the same rails.
     set x [expr {[strip_x MP end] + 1.4}]
+    foreach other [lsort -real [list $XY(gp_x) [gate_x MBX]]] {
+        if {abs($x - $other) < 1.0} { set x [expr {$other + 1.0}] }
+    }
     on_track T2B VDD $x; on_track VDD VDD $x
     vwire m3 $x $TRACK_Y(T2B) $TRACK_Y(VDD) [dict get $WIRE m3_supply]
     via2_at $x $TRACK_Y(T2B); via2_at $x $TRACK_Y(VDD)
+}
+
+proc route_VSS {} {
+    global TRACK_Y XY
     # VSS rail ends on the guard ring's sides.
     foreach x [list [lindex $XY(ring) 0] [lindex $XY(ring) 2]] {
         on_track VSS VSS $x
@@ -575,12 +657,34 @@ proc route_supplies {} {
 # stub 2 to MIN's gate.  XP = CP top plate: one stub to T1 (MTP, MRP).
 
 proc plate_stub {cap x} {
-    global GEO POS PLAN WIRE
-    set ytop [expr {[lindex $POS($cap) 1] + [lindex $GEO($cap,top) 1] + 0.5}]
-    set y [dict get $PLAN via3_y]
-    vwire m4 $x [expr {$y - 0.165}] $ytop [dict get $WIRE m4_stub]
+    global XY WIRE
+    lassign [plate_abs $cap top] px0 py0 px1 py1
+    set w [dict get $WIRE m4_stub]
+    set y $XY(via3_y)
+    # A stub beyond the plate's side jogs along the via3 row to reach it,
+    # and one that would land within a spacing of another joins that one.
+    set xp [expr {min(max($x, $px0 + $w/2.0), $px1 - $w/2.0)}]
+    if {[info exists XY(landing,$cap)]} {
+        foreach other $XY(landing,$cap) {
+            if {abs($xp - $other) < $w + 0.4} { set xp $other }
+        }
+    }
+    lappend XY(landing,$cap) $xp
+    if {$xp != $x} { hwire m4 $x $xp $y $w }
+    vwire m4 $xp [expr {$y - 0.165}] [expr {$py0 + 0.5}] $w
     via3_at $x $y
     return $y
+}
+
+# Box (absolute) of a MIM feature; CP is placed reflected about its origin.
+proc plate_abs {cap key} {
+    global GEO POS
+    lassign $POS($cap) x y
+    lassign $GEO($cap,$key) x0 y0 x1 y1
+    if {$cap eq "CP"} {
+        return [list [expr {$x - $x1}] [expr {$y + $y0}] [expr {$x - $x0}] [expr {$y + $y1}]]
+    }
+    return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
 # m4 stub from a top plate, between two devices, down to track T1
@@ -647,14 +751,15 @@ proc route_PW {} {
 # Guard ring (VSS) around everything, and the ports
 # ----------------------------------------------------------------------------
 
+# The ring is drawn about the axis, a margin clear of all that is drawn so far.
 proc guard_ring_box {} {
-    global XY GEO POS PLAN WIRE
+    global XY PLAN
+    select top cell
+    lassign [i2um [select bbox]] x0 y0 x1 y1
+    select clear
     set m [dict get $PLAN ring_margin]
-    lassign $GEO(CN,m3) x0 y0 x1 y1
-    set capx [expr {abs([lindex $POS(CN) 0] + $x0)}]
-    set capy [expr {[lindex $POS(CN) 1] + $y1}]
-    set xr [expr {max($capx, $XY(dnw_right) + 0.4) + $m}]
-    set XY(ring) [list [expr {-$xr}] $XY(ring_bottom) $xr [expr {$capy + $m}]]
+    set xr [expr {max(-$x0, $x1) + $m}]
+    set XY(ring) [list [expr {-$xr}] $XY(ring_bottom) $xr [expr {$y1 + $m}]]
 }
 
 proc draw_guard_ring {} {
@@ -674,7 +779,7 @@ proc port_label {name index layer x y use class} {
 proc draw_ports {in_xy} {
     global TRACK_Y XY
     port_label IN  1 m4 {*}$in_xy signal input
-    port_label OUT 2 m2 1.0 $TRACK_Y(T1B) signal output
+    port_label OUT 2 m2 0.0 $TRACK_Y(T1B) signal output
     port_label VDD 3 m2 0.0 $TRACK_Y(VDD) power inout
     port_label VSS 4 m1 [expr {[lindex $XY(ring) 0] - 0.2}] 0.0 ground inout
 }
@@ -706,17 +811,17 @@ proc write_lef {path} {
     }
     set f [open $path r]; set text [read $f]; close $f
     set f [open $path w]
-    puts -nonewline $f "# zd_driver.lef -- written by layout/zd_driver.tcl with Magic's lef write\n$text"
+    puts -nonewline $f "# [file tail $path] -- written by layout/zd_driver.tcl with Magic's lef write\n$text"
     close $f
 }
 
 # The kit's extraction deck gives neither well junction, so the benches that
 # print junction figures read their drawn area (um2) and perimeter (um) here.
 proc write_wells {path} {
-    global XY
+    global XY TOP
     file mkdir [file dirname $path]
     set f [open $path w]
-    puts $f "* wells.inc -- drawn well junctions of zd_driver, written by layout/zd_driver.tcl"
+    puts $f "* [file tail $path] -- drawn well junctions of $TOP, written by layout/zd_driver.tcl"
     foreach {name box} [list pw $XY(pw_well) xn $XY(xn_well)] {
         lassign $box x0 y0 x1 y1
         set w [expr {$x1 - $x0}]; set h [expr {$y1 - $y0}]
@@ -752,6 +857,7 @@ proc fix_gds_dates {path} {
 
 proc main {} {
     global TOP GDS_OUT LEF_OUT WELLS_OUT
+    read_sizes
     build_devices
     place_devices
     draw_wells
@@ -763,13 +869,14 @@ proc main {} {
     route_GP
     route_INB
     set in_xy [route_IN]
+    route_VDD
     guard_ring_box
-    route_supplies
+    route_VSS
     draw_tracks
     draw_guard_ring
     draw_ports $in_xy
     select top cell
-    puts "zd_driver: bounding box [i2um [select bbox]] um"
+    puts "$TOP: bounding box [i2um [select bbox]] um"
     select clear
     write_gds $GDS_OUT
     write_lef $LEF_OUT

@@ -129,8 +129,8 @@ foreach {name pattern} {
     layout_garbled.params   {*cannot read 'MN*nf six'*}
     layout_no_mrn.params    {*gives no size for MRN*}
     layout_unknown_device.params {*device line 'MXX*cannot be used*}
-    layout_wide_finger.params    {*MN a finger width of 6.89 um, past the generator's range*}
-    layout_wide_side.params      {*CN a side of 60 um, past the generator's range*}
+    layout_wide_finger.params    {*MN a finger width of 41 um, past the generator's range*}
+    layout_wide_side.params      {*CN a side of 101 um, past the generator's range*}
 } {
     test layout-3.[incr index] "$name is refused and leaves no view" -setup {
         file delete -force $layouttest::scratch

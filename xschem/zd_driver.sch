@@ -1,25 +1,25 @@
 v {xschem version=3.4.5 file_version=1.2}
+# zd_driver.sch -- written by zarin bench driver from design/zd_driver.params
+# Not to be edited by hand. Change the sources and run zarin bench driver again.
 G {}
 K {}
 V {}
 S {}
 E {}
 T {zd_driver  bootstrapped inverter, topology A} -420 -560 0 0 0.4 0.4 {}
-T {NMOS half} -420 -420 0 0 0.3 0.3 {}
-T {PMOS half} -420 -20 0 0 0.3 0.3 {}
-T {INB inverter} -420 380 0 0 0.3 0.3 {}
 C {ipin.sym} -640 -480 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -480 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -640 -440 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -640 -400 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CN model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
+T {NMOS half} -420 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -300 0 0 {name=CN model=cap_mim_m3_1 W=26.7 L=26.7 MF=1 spiceprefix=X}
 N -400 -330 -400 -350 {lab=XN}
 C {lab_pin.sym} -400 -350 3 0 {name=l1 sig_type=std_logic lab=XN}
 N -400 -270 -400 -250 {lab=IN}
 C {lab_pin.sym} -400 -250 1 0 {name=l2 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=MRN
 L=0.35
-W=3
+W=2.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,8 +41,8 @@ N -180 -300 -160 -300 {lab=XN}
 C {lab_pin.sym} -160 -300 0 1 {name=l6 sig_type=std_logic lab=XN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MTN
 L=0.35
-W=5
-nf=1
+W=6.9
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,8 +63,8 @@ N 20 -300 40 -300 {lab=XN}
 C {lab_pin.sym} 40 -300 0 1 {name=l10 sig_type=std_logic lab=XN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=MDN
 L=0.35
-W=6
-nf=1
+W=8.25
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,8 +85,8 @@ N 220 -300 240 -300 {lab=VSS}
 C {lab_pin.sym} 240 -300 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MN
 L=0.35
-W=20
-nf=4
+W=27.54
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,15 +105,16 @@ N 380 -300 360 -300 {lab=GN}
 C {lab_pin.sym} 360 -300 0 0 {name=l17 sig_type=std_logic lab=GN}
 N 420 -300 440 -300 {lab=VSS}
 C {lab_pin.sym} 440 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=CP model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
+T {PMOS half} -420 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=CP model=cap_mim_m3_1 W=26.7 L=26.7 MF=1 spiceprefix=X}
 N -400 70 -400 50 {lab=XP}
 C {lab_pin.sym} -400 50 3 0 {name=l19 sig_type=std_logic lab=XP}
 N -400 130 -400 150 {lab=IN}
 C {lab_pin.sym} -400 150 1 0 {name=l20 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=MRP
 L=0.35
-W=20
-nf=4
+W=15.705
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,7 +135,7 @@ N -180 100 -160 100 {lab=PW}
 C {lab_pin.sym} -160 100 0 1 {name=l24 sig_type=std_logic lab=PW}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MTP
 L=0.35
-W=5
+W=3.95
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,7 +157,7 @@ N 20 100 40 100 {lab=PW}
 C {lab_pin.sym} 40 100 0 1 {name=l28 sig_type=std_logic lab=PW}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MUP
 L=0.5
-W=4
+W=3.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,8 +179,8 @@ N 220 100 240 100 {lab=VDD}
 C {lab_pin.sym} 240 100 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=MP
 L=0.35
-W=40
-nf=8
+W=31.395
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,10 +199,11 @@ N 380 100 360 100 {lab=GP}
 C {lab_pin.sym} 360 100 0 0 {name=l35 sig_type=std_logic lab=GP}
 N 420 100 440 100 {lab=VDD}
 C {lab_pin.sym} 440 100 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {INB inverter} -420 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MIP
 L=0.35
-W=6
-nf=1
+W=6.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +224,7 @@ N 20 460 40 460 {lab=VDD}
 C {lab_pin.sym} 40 460 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 460 0 0 {name=MIN
 L=0.35
-W=3
+W=3.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,4 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2}
+# zd_driver.sym -- written by zarin bench driver from design/zd_driver.params
+# Not to be edited by hand. Change the sources and run zarin bench driver again.
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

@@ -42,10 +42,10 @@ proc zarin::layout::drawn {design} {
 
 namespace eval zarin::layout {
     variable range {
-        finger  {0.42 6.5}
-        fingers {1 16}
-        length  {0.35 0.5}
-        side    {5 50}
+        finger  {0.42 40}
+        fingers {1 100}
+        length  {0.26 5}
+        side    {2 100}
     }
     variable generator [file normalize [file join [file dirname [info script]] .. .. layout zd_driver.tcl]]
 }
@@ -125,7 +125,7 @@ proc zarin::layout::command {args} {
         "set WELLS_OUT [dict get $views wells]" \
         "set SIZES \[dict create \\"]
     dict for {device size} $sizes {
-        lappend lines [format "    %-3s {%s} \\" $device [dict remove $size finger]]
+        lappend lines [format "    %-3s {%s} \\" $device $size]
     }
     lappend lines "\]"
     zarin::ngspice::write_file [file join $work $cell.sizes.tcl] [join $lines \n]\n
