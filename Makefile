@@ -97,21 +97,22 @@ clean:
 # ----------------------------------------------------------------------------
 # Datasheet tables
 # ----------------------------------------------------------------------------
-# Written from the last sign-off run in build/signoff/driver, the first
-# cell's values in doc/runs/first-cell.csv and the capacitance-only values in
-# doc/runs/c-only.csv, and from build/agreement.txt, build/zd_driver.params
-# and build/sized-check/table.txt of the same CI run. RUN names the run.
+# Written from the last sign-off run in build/signoff/driver, the
+# second-cycle cell's values in doc/runs/second-cycle.csv and the
+# capacitance-only values in doc/runs/c-only.csv, and from build/agreement.txt
+# and build/sized-check/table.txt of the same sources. RUN names the run.
 SPEC   := build/signoff/driver/spec
 LIMITS := signoff/driver.toml
 PRINT  := tclsh doc/printed.tcl -run "$(RUN)" -limits $(LIMITS)
+SECOND_RUN := CI run of commit 6a3ccd2 (.ci/run on a clean clone, 2 cores, \
+  23 December 2026, extraction with wire resistance)
 
 .PHONY: tables
 tables:
 	@test -n "$(RUN)" || { echo "make tables RUN='sign-off run of ...'" >&2; exit 1; }
 	cp $(SPEC)/values.csv doc/runs/rc.csv
 	tclsh doc/figures.tcl -run "$(RUN)" -limits $(LIMITS) doc/runs/rc.csv \
-	  -first doc/runs/first-cell.csv -first-run "sign-off run of 23 December 2026 \
-	  (.ci/run on a clean clone of commit 59fc8e2, 2 cores, extraction with wire resistance)" \
+	  -first doc/runs/second-cycle.csv -first-name "second-cycle cell" -first-run "$(SECOND_RUN)" \
 	  -against doc/runs/c-only.csv -against-run "capacitance-only run of the same sources" \
 	  > doc/tables/figures.rst
 	$(PRINT) $(SPEC)/tran   fall_ns rise_ns settle_cycles > doc/tables/tran.rst
@@ -122,6 +123,6 @@ tables:
 	$(PRINT) $(SPEC)/hold   hold_high_us hold_low_us fmin_khz > doc/tables/hold.rst
 	cp build/agreement.txt doc/runs/agreement.txt
 	cp build/sized-check/table.txt doc/runs/sized-check.txt
-	cp build/zd_driver.params doc/runs/zd_driver.params
 	tclsh doc/sizing.tcl -run "$(RUN)" -values doc/runs/rc.csv \
-	  -params doc/runs/zd_driver.params -params-run "$(RUN)" > doc/tables/sizing.rst
+	  -params design/zd_driver.params -params-run "$(RUN)" \
+	  -other-params doc/runs/second-cycle.params > doc/tables/sizing.rst

@@ -26,17 +26,11 @@ xdut in out vdd 0 zd_driver
 * PLAIN_IN is low for one period, high for six and low for one more. The high
 * hold is set by the fall through MN at tt -20 C, about 12 us to VDD/2 and
 * 25 us to within 5 % of VSS, and the low holds by the rise through MP, which
-* takes under 0.3 us.
+* takes under 0.3 us. MN and MP of the plain inverter, at the driver's
+* drawn sizes, are in plain.inc, which zarin bench driver writes.
 vplain    plain_in  0 pulse(0 {vdd} {settle} 5n 5n {hold-5n} {2*(settle+hold+tail)} 1)
 cplain    plain_out 0 {cload}
-xplain_mn plain_out plain_in 0   0   sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=4
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xplain_mp plain_out plain_in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+.include plain.inc
 
 .control
 set num_threads=1

@@ -55,10 +55,11 @@ list under which it stays open.
      - high
      - The fault is applied to the sized design and must fail the gain row.
        A survivor is listed, never caught by weakening the design.
-     - The fault ``quarter_cb`` is planted in the schematic and the layout
-       until the params file exists. On the drawn cell, whose CB is set by
-       the yield row, it survives with a gain of 36.2 at tt 85 C, see
-       ``driver:faults:quarter_cb``.
+     - The fault ``quarter_cb`` patches ``design/zd_driver.params``, from
+       which the schematic and the layout are generated. On the tool's
+       sizing, whose CB (26.7 um on a side) is the energy optimum of the
+       search with the delay check 26 % inside its bound, it survives with
+       a gain of 51.3 at tt 85 C, see ``driver:faults:quarter_cb``.
    * - 4
      - MUP leaks through MTP into XP while GP is held, and the next rising
        edge of IN kicks XP above VSS (0.53 V at ff 85 C, 0.4 V with MUP at
@@ -192,7 +193,8 @@ list under which it stays open.
        it, and a survivor is listed with its measured gain under
        ``driver:faults:quarter_cb``.
      - The ``[[fault]]`` run of the sign-off run (Section 6 of the
-       datasheet). The tool-sized params are not generated yet.
+       datasheet), now on the tool's sizing, where it survives as well
+       (gain 51.3 at tt 85 C).
    * - 17
      - The well junctions of PW and XN are not in the extracted netlist. The
        kit's Magic deck extracts the p-well over the deep n-well as an

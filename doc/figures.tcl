@@ -9,7 +9,7 @@ package require zarin
 namespace eval figures {
     variable usage "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
                     \[-against OTHER.csv -against-run TEXT\]\
-                    \[-first FIRST.csv -first-run TEXT\]"
+                    \[-first FIRST.csv -first-run TEXT \[-first-name NAME\]\]"
     variable moved 0.01
 }
 
@@ -204,7 +204,7 @@ proc figures::figures_table {limits values run} {
     return $text
 }
 
-proc figures::first_table {limits values firsts run first_run} {
+proc figures::first_table {limits values firsts run first_run {label "first drawn cell"}} {
     lassign [columns $limits] columns labels
     set body {}
     dict for {name spec} [dict get $limits rows] {
@@ -225,12 +225,12 @@ proc figures::first_table {limits values firsts run first_run} {
     }
 
     set text "Every row of the specification is listed below with its deciding figure\
-              from the $run and from the first drawn cell's $first_run. The deciding\
+              from the $run and from the $label's $first_run. The deciding\
               figure is the one with the least margin to the limit, which is the\
               greatest figure under an upper limit and the least over a lower limit.\
               A row without a limit shows the range of its figures, and a row without\
               a figure in a run shows none.\n\n"
-    set header {row limit unit "this run" corner status "first cell" corner status}
+    set header [list row limit unit "this run" corner status $label corner status]
     append text [simple_table $header $body]
     return $text
 }
@@ -330,7 +330,7 @@ proc figures::options {script arguments names usage} {
 
 proc figures::main {arguments} {
     variable usage
-    set names {-run -limits -against -against-run -first -first-run}
+    set names {-run -limits -against -against-run -first -first-run -first-name}
     lassign [options figures.tcl $arguments $names $usage] options files
     if {[llength $files] != 1 || ![dict exists $options -run] || ![dict exists $options -limits]} {
         fail figures.tcl $usage
@@ -352,7 +352,8 @@ proc figures::main {arguments} {
     if {[dict exists $options -first]} {
         set firsts    [zarin::limits::read_values [dict get $options -first] $limits]
         set first_run [regsub -all {\s+} [string trim [dict get $options -first-run]] " "]
-        append text \n [first_table $limits $values $firsts $run $first_run]
+        set label [expr {[dict exists $options -first-name] ? [dict get $options -first-name] : "first drawn cell"}]
+        append text \n [first_table $limits $values $firsts $run $first_run $label]
     }
     if {[dict exists $options -against]} {
         set others    [zarin::limits::read_values [dict get $options -against] $limits]

@@ -26,6 +26,8 @@ command                                                                result
 ``zarin agreement [-j N] [-o FILE]``                                   five cases at four corners against ngspice, ``build/agreement.txt``
 ``zarin netlist driver [-params FILE] [-o FILE]``                      the sized driver as a SPICE subcircuit of kit devices
 ``zarin sized-check -values CSV [-o FILE]``                            the binding rows of a ``signoff sim`` run of that subcircuit
+``zarin bench driver [-params FILE] [-o FOLDER]``                      xschem schematic and symbol, CACE datasheet, ``build/bench``
+``zarin layout driver [-params FILE] [-o FOLDER]``                     Magic layout, GDS, LEF and well sizes under ``build``
 =====================================================================  ==========================================================
 
 ``make char`` characterises both devices at 0.35 um and the pfet again at
@@ -34,8 +36,10 @@ command                                                                result
 sized driver in place of the schematic netlist in a copy of the sign-off
 set-up and runs ``signoff sim signoff/driver.toml tran ratio mc stress hold
 --schematic`` on it, the mc bench with the yield row's 40 samples and seed.
-CI runs all four. A request outside 0.3 V to 0.6 V, 100 fF to 1 nF or
-1 kHz to 10 MHz is refused before any search.
+CI runs all four. ``make netlist`` and ``make layout`` generate the views of
+the committed params files in ``design/``, one cell each. A request outside
+0.3 V to 0.6 V, 100 fF to 1 nF or 1 kHz to 10 MHz is refused before any
+search.
 
 2. Model
 ========
@@ -229,11 +233,12 @@ INB    9.24 + 0.238 (MIP + MIN) - 0.014 (MTN + MDN + MTP + MUP)      11.1
 PW     2.15 + 0.183 times the drawn well of 84.7 um2, scaled         17.7
 =====  ===========================================================  ===========
 
-On the drawn driver at ss -20 C and 0.4 V the model with this wiring gives
-a fall of 11.6 ns and a rise of 93.7 ns, against 11.6 ns and 89.0 ns on the
-extracted netlist of the sign-off run, and without it 10.3 ns and 72.7 ns
-against 10.2 ns and 65.7 ns on the schematic. The rise is 5.3 % long with
-wiring, past the 5 % of ``size-13.1``, which stands as a listed miss. At
+On the second cycle's drawn cell at ss -20 C and 0.4 V the model with this
+wiring gives a fall of 11.6 ns and a rise of 93.7 ns, against 11.6 ns and
+89.0 ns on the extracted netlist of its sign-off run, and without it 10.3 ns
+and 72.7 ns against 10.2 ns and 65.7 ns on the schematic. The rise is 5.3 %
+long with wiring, past the 5 % of ``size-13.1``, which stands as a listed
+miss. At
 that corner the model's XP, PW and GP before and after each edge lie within
 10 mV of the bench on the schematic (PW -0.34 V before the rising edge,
 GP -0.362 V after the falling edge against -0.365 V), so the error lies in
@@ -295,7 +300,7 @@ Widths are rounded to 0.05 um, no device is narrower than 0.42 um, and a
 device is split into fingers of at most 6.25 um.
 
 ===========  ================================================  =========================
-device       rule                                              drawn driver
+device       rule                                              second cycle's cell
 ===========  ================================================  =========================
 MTN, MDN     0.25 and 0.3 of MN                                5 and 6 um at MN 20 um
 MTP, MUP     0.125 and 0.1 of MP, MUP at L = 0.5 um            5 and 4 um at MP 40 um
@@ -425,32 +430,62 @@ edge. On the 2 pF sizing of the last run it gives 1.934 pJ against 1.796 pJ
 yield-corner fall reads 68.9 ns against 54.3 ns (ratio 1.27), so it was not
 kept.
 
-5. Tool sizing on its schematic
-===============================
+5. Tool sizing, drawn and signed off
+====================================
 
-``make sized-check`` runs the binding rows of the specification on the
-schematic of the tool's own sizing for 10 pF, 0.4 V and 160 kHz, the mc
-bench with the row's 40 samples and seed. The table below was written by
-the CI run of commit 6a3ccd2 (.ci/run on a clean clone, 2 cores,
-23 December 2026).
+The signed-off driver is the tool's own sizing for 10 pF, 0.4 V and
+160 kHz. ``make size`` writes it to ``build/zd_driver.params``, and the
+committed copy in ``design/zd_driver.params`` is the one that every view is
+generated from. ``zarin bench driver`` writes the xschem schematic, the
+symbol and the CACE datasheet, and ``zarin layout driver`` runs the Magic
+generator with the same sizes. Both take each finger's width on the 5 nm
+grid, so the drawn width of a device may be up to 2.5 nm per finger short of
+the params file (MN 27.54 um against 27.55 um). Signoff compares the
+committed params file, schematic, symbol, datasheet, LEF and well sizes with
+the ones that CI builds, so a change of the model that moves the sizing
+fails the sign-off run until the params file is committed again.
+
+Before views are generated, ``make sized-check`` runs the binding rows on
+the schematic of the sizing, the mc bench with the row's 40 samples and
+seed. The table below was written by the run named in Section 4 of the
+datasheet.
 
 .. literalinclude:: runs/sized-check.txt
 
-Every binding row is met there. The sizing of commit adb1187 missed the
-swing at ff 85 C (94.96 %) and the yield (16 of 40 samples) on the same
-check. The tables below set the tool's sizing beside the drawn driver, and
-hold the drawn driver's sign-off figures against the model's predictions
-for the same sizes at every corner of the delay row. The drawn driver is
-not regenerated from the params file yet.
+The tables below set the signed-off sizing beside the second cycle's drawn
+cell, and hold the signed-off driver's figures after extraction with wire
+resistance against the model's predictions for the same sizes.
 
 .. include:: tables/sizing.rst
 
-The drawn driver's sign-off figures come from the netlist extracted with
-wire resistance. With the wiring of Section 2.5 the model gives 93.7 ns for
-its rise at ss -20 C against the sign-off's 89.0 ns (``size-13.1``, a listed
-miss at 5.3 %), so the delay check errs on the safe side for a layout of the
-same floorplan. A tool-sized driver must still be drawn and signed off before
-its delay counts.
+At ss -20 C, where the delay check chooses the widths, the model with the
+wiring of Section 2.5 gives 59.0 ns for the rise against 61.7 ns after
+extraction (``size-13.3``, within 5 %). The wiring estimate of Section 2.5
+lies within 15 % of the extracted capacitance of each internal net of the
+generated cell, counted as the sum of the capacitors that touch the net
+less the capacitance between the two plates of each MIM (``size-13.4``).
+
+==========  ===========  =================
+net         estimate     extracted
+==========  ===========  =================
+XN          14.7 fF      12.7 fF
+XP          10.4 fF      10.9 fF
+GN          11.0 fF      11.8 fF
+GP          7.1 fF       7.4 fF
+INB         11.3 fF      12.7 fF
+PW          14.8 fF      17.2 fF
+==========  ===========  =================
+
+Every binding row is met after extraction. The generator was also run on
+the tool's sizing for 40 pF (``design/zd_driver_40p.params``, CB 48.1 um on
+a side, MN 42 um in 9 fingers, MP 64.2 um in 13), which is drawn, checked in
+DRC and LVS and extracted in the same sign-off run as the cell
+``zd_driver_40p``. No bench places that cell, so it carries no rows.
+
+The generator draws finger widths from 0.42 um to 40 um, 1 to 100 fingers,
+lengths from 0.26 um to 5 um and capacitor sides from 2 um to 100 um, the
+ranges over which its sizes were tried in DRC and LVS. ``zarin layout
+driver`` refuses a params file outside them before Magic is started.
 
 6. Second sources
 =================
@@ -468,9 +503,11 @@ body factor         operating points at the body bias and at zero          withi
 moves of PW         the pw_kick bench on the drawn schematic, ss 27 C      0.158 V against 0.170 V               ``size-15.3``
 boost level         the tran bench's ``vgn_v`` and ``vgp_v``, drawn        within 2 % at tt 27 C, 0.4 V          ``size-6.1``
 charge sharing      the expression by hand                                 0.7619 V for 2 pF, 60 fF and 40 fF    ``size-5.1``, ``size-5.2``
-wiring              the extracted drawn driver at ss -20 C                 93.7 ns against 89.0 ns (miss)        ``size-13.1``, ``size-13.2``
+wiring              the extracted second-cycle cell at ss -20 C            93.7 ns against 89.0 ns (miss)        ``size-13.1``, ``size-13.2``
+wiring              the extracted signed-off cell, ss -20 C and each net   59.0 ns against 61.7 ns, nets 15 %    ``size-13.3``, ``size-13.4``
 delay and energy    the tran bench on each sized schematic                 Section 4                             ``make agreement``
 yield and rows      ``signoff sim`` of the sized schematic                 Section 5                             ``make sized-check``
+rows after layout   the sign-off run of the generated cell                 every binding row met                 ``make signoff``
 ==================  ====================================================  ====================================  =========================
 
 7. Weaknesses
@@ -481,9 +518,10 @@ The model errs as follows, each measured in the runs named above.
 - The energy of a sizing whose devices are far wider than its load needs
   is predicted short (2 pF, ratio 0.715), because the Miller coupling of
   MP in triode is left out and the crowbar after OUT falls is short.
-- The rise of the drawn driver at ss -20 C and 0.4 V is 10 % long on the
-  schematic and 5.3 % long with wiring, with the boost levels within 10 mV
-  of the bench.
+- The rise of the second cycle's drawn cell at ss -20 C and 0.4 V is 10 %
+  long on the schematic and 5.3 % long with wiring, with the boost levels
+  within 10 mV of the bench. On the signed-off sizing the same rise reads
+  4.5 % short after extraction.
 - On the 10 pF sizing of commit adb1187, whose MP is five times its MN,
   the yield-corner rise reads 199 ns against 262 ns (ratio 0.76).
 - At ss -20 C and 0.35 V, a corner outside the checks, the fall of the
@@ -502,5 +540,6 @@ The model errs as follows, each measured in the runs named above.
   only a control device can meet (the hold of INB at ff 85 C at 0.3 V)
   widens MN and MP to the cap and is refused.
 - The mismatch margin is a sum of one-sigma shifts, not a Monte Carlo.
-  Section 5 judges the tool's sizing by signoff's Monte Carlo.
+  Section 5 judges the tool's sizing by signoff's Monte Carlo, on the
+  schematic and after extraction.
 - A sizing takes about a minute on one core.

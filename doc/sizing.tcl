@@ -1,5 +1,5 @@
 # ============================================================================
-# sizing.tcl -- tool sizing beside the drawn driver, datasheet tables
+# sizing.tcl -- signed-off sizing against its model, datasheet tables
 # ============================================================================
 
 package require Tcl 8.6
@@ -9,7 +9,8 @@ package require zarin
 source [file join $root doc figures.tcl]
 
 namespace eval sizing {
-    variable usage "usage: tclsh doc/sizing.tcl -run TEXT -values VALUES.csv -params FILE -params-run TEXT \[-tables FOLDER\]"
+    variable usage "usage: tclsh doc/sizing.tcl -run TEXT -values VALUES.csv -params FILE -params-run TEXT\
+                    -other-params FILE \[-tables FOLDER\]"
 }
 
 # ----------------------------------------------------------------------------
@@ -40,21 +41,20 @@ proc sizing::main {arguments} {
     set options [dict create -tables build/char]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
-        if {$option ni {-run -values -params -params-run -tables} || ![llength $arguments]} {
+        if {$option ni {-run -values -params -params-run -other-params -tables} || ![llength $arguments]} {
             zarin::fail $usage
         }
         set arguments [lassign $arguments value]
         dict set options $option $value
     }
-    foreach option {-run -values -params -params-run} {
+    foreach option {-run -values -params -params-run -other-params} {
         if {![dict exists $options $option]} {
             zarin::fail $usage
         }
     }
     set kit [zarin::kit::resolve sky130A]
-    set drawn [zarin::size::drawn_design]
-    set sized [zarin::size::read_params [dict get $options -params]]
-    set tool [dict get $sized design]
+    set other [dict get [zarin::size::read_params [dict get $options -other-params]] design]
+    set tool [dict get [zarin::size::read_params [dict get $options -params]] design]
     set delays [values [dict get $options -values] delay]
     set highs [values [dict get $options -values] gate_high]
     set lows [values [dict get $options -values] gate_low]
@@ -65,22 +65,22 @@ proc sizing::main {arguments} {
 
     # sizes side by side
     set rows {}
-    dict for {device size} [dict get $drawn devices] {
+    dict for {device size} [dict get $tool devices] {
         lassign $size width length fingers
-        lassign [dict get $tool devices $device] tool_width tool_length tool_fingers
-        lappend rows [list $device "$width / $length" $fingers "$tool_width / $tool_length" $tool_fingers]
+        lassign [dict get $other devices $device] other_width other_length other_fingers
+        lappend rows [list $device "$width / $length" $fingers "$other_width / $other_length" $other_fingers]
     }
-    lappend rows [list "CN, CP side" "[dict get $drawn cb_side_um] um" 1 "[dict get $tool cb_side_um] um" 1]
-    append text "Sizes of the drawn driver and of the tool's sizing for 10 pF, 0.4 V and 160 kHz (W / L in um).\n\n"
-    append text [figures::simple_table {device drawn nf tool nf} $rows] \n
+    lappend rows [list "CN, CP side" "[dict get $tool cb_side_um] um" 1 "[dict get $other cb_side_um] um" 1]
+    append text "Sizes of the signed-off driver, the tool's sizing for 10 pF, 0.4 V and 160 kHz,\
+                 and of the second cycle's drawn cell (W / L in um).\n\n"
+    append text [figures::simple_table {device "signed off" nf "second cycle" nf} $rows] \n
 
-    # drawn driver against the model at every corner of the delay row
+    # signed-off driver against the model at every corner of the delay row
     set rows {}
     foreach corner [dict keys $delays] {
         lassign [zarin::size::split_corner $corner] process temp
         set context [zarin::size::corner $kit [dict get $options -tables] $process $temp]
-        set model [zarin::size::model $context $drawn 0.4 10e-12 160e3]
-        set mine [zarin::size::model $context $tool 0.4 10e-12 160e3]
+        set model [zarin::size::model $context $tool 0.4 10e-12 160e3]
         set signed [dict get $delays $corner]
         set predicted [expr {[dict get $model delay] * 1e9}]
         set energy ""
@@ -93,13 +93,13 @@ proc sizing::main {arguments} {
             [format %.2f [expr {$predicted / $signed}]] \
             [format %.3f [dict get $highs $corner]] [format %.3f [dict get $model vgn]] \
             [format %.3f [dict get $lows $corner]] [format %.3f [dict get $model vgp]] \
-            $energy $energy_model [format %.1f [expr {[dict get $mine delay] * 1e9}]]]
+            $energy $energy_model]
     }
-    append text "The drawn driver's sign-off figures (extracted with wire resistance) against the model's\
-                 predictions for the same sizes at 0.4 V, 10 pF and 160 kHz, and the model's delay for\
-                 the tool's own sizing (ns, V and pJ).\n\n"
+    append text "The signed-off driver's figures (extracted with wire resistance) against the model's\
+                 predictions for the same sizes, with the wiring estimate of the model, at 0.4 V,\
+                 10 pF and 160 kHz (ns, V and pJ).\n\n"
     append text [figures::simple_table {corner "delay, sign-off" "delay, model" ratio "GN, sign-off" "GN, model"
-        "GP, sign-off" "GP, model" "energy, sign-off" "energy, model" "delay, tool sizing"} $rows]
+        "GP, sign-off" "GP, model" "energy, sign-off" "energy, model"} $rows]
     return $text
 }
 

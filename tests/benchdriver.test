@@ -146,30 +146,31 @@ proc benchtest::compare {found expected} {
 # Output
 # ----------------------------------------------------------------------------
 
-test benchdriver-1.1 {two runs on the committed params give the same three files, byte for byte} -body {
+test benchdriver-1.1 {two runs on the committed params give the same four files, byte for byte} -body {
     lassign [benchtest::bench twice -params [file join $benchtest::root design zd_driver.params]] folder
     set first [benchtest::contents $folder]
     benchtest::zarin bench driver -o $folder -params [file join $benchtest::root design zd_driver.params]
     list [dict keys $first] [expr {$first eq [benchtest::contents $folder]}]
-} -result {{zd_driver.sch zd_driver.sym zd_driver.yaml} 1}
+} -result {{zd_driver.plain.inc zd_driver.sch zd_driver.sym zd_driver.yaml} 1}
 
 test benchdriver-1.2 {every file opens with the note, after the version line in xschem files} -body {
     lassign [benchtest::bench note -params [file join $benchtest::root design zd_driver.params]] folder
-    lmap name {zd_driver.sch zd_driver.sym zd_driver.yaml} {
+    lmap name {zd_driver.sch zd_driver.sym zd_driver.yaml zd_driver.plain.inc} {
         set lines [split [benchtest::read [file join $folder $name]] \n]
-        set at [expr {[string match *.yaml $name] ? 0 : 1}]
+        set at [expr {[string match *.sch $name] || [string match *.sym $name] ? 1 : 0}]
         list [string match {v {xschem version=*}} [lindex $lines 0]] [lindex $lines $at]
     }
 } -result {{1 {# zd_driver.sch -- written by zarin bench driver from design/zd_driver.params}}\
     {1 {# zd_driver.sym -- written by zarin bench driver from design/zd_driver.params}}\
-    {0 {# zd_driver.yaml -- written by zarin bench driver from design/zd_driver.params and signoff/driver.limits.toml}}}
+    {0 {# zd_driver.yaml -- written by zarin bench driver from design/zd_driver.params and signoff/driver.limits.toml}}\
+    {0 {* zd_driver.plain.inc -- written by zarin bench driver from design/zd_driver.params}}}
 
 test benchdriver-1.3 {the cell is named after the params file unless -cell is given} -body {
     lassign [benchtest::bench named -params [file join $benchtest::root design zd_driver_40p.params]] folder
     set named [lsort [glob -tails -directory $folder *]]
     lassign [benchtest::bench given -params [file join $benchtest::root design zd_driver_40p.params] -cell zd_wide] folder
     list $named [lsort [glob -tails -directory $folder *]]
-} -result {{zd_driver_40p.sch zd_driver_40p.sym zd_driver_40p.yaml} {zd_wide.sch zd_wide.sym zd_wide.yaml}}
+} -result {{zd_driver_40p.plain.inc zd_driver_40p.sch zd_driver_40p.sym zd_driver_40p.yaml} {zd_wide.plain.inc zd_wide.sch zd_wide.sym zd_wide.yaml}}
 
 # ----------------------------------------------------------------------------
 # Refused params

@@ -322,6 +322,10 @@ test figures-5.5 {every row of the specification has a figure in doc/runs/first-
     figures::unmeasured signoff/driver.limits.toml doc/runs/first-cell.csv
 } -result {}
 
+test figures-5.6 {every row of the specification has a figure in doc/runs/second-cycle.csv} -body {
+    figures::unmeasured signoff/driver.toml doc/runs/second-cycle.csv
+} -result {}
+
 # ----------------------------------------------------------------------------
 # First cell
 # ----------------------------------------------------------------------------
@@ -394,6 +398,13 @@ test figures-6.10 {the table is introduced by a sentence that names both runs} -
     regexp -line {^Every row .* deciding figure.*$} $text sentence
     string match "*from the test run and from the first drawn cell's first run.*" $sentence
 } -result 1
+
+test figures-6.12 {-first-name names the other cell in the sentence and the header} -body {
+    set text [figures::first $figures::rising $figures::falling -first-name "second-cycle cell"]
+    regexp -line {^Every row .* deciding figure.*$} $text sentence
+    list [string match "*from the second-cycle cell's first run.*" $sentence] \
+        [regexp -line {^row\s+limit\s+unit\s+this run\s+corner\s+status\s+second-cycle cell\s+corner\s+status\s*$} $text]
+} -result {1 1}
 
 test figures-6.11 {the first-cell table comes before the moved table} -body {
     set text [figures::table tests/cases/figures_moved_after.csv \

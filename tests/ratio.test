@@ -71,12 +71,18 @@ proc ratio::same {name instance reference} {
     return "$instance is {$copy}, $reference is {$original}"
 }
 
-# The copy of the bench is written beside the harness runs, with its include
-# made absolute because cycle.inc stays in benches/.
+# The copy of the bench is written beside the harness runs, with plain.inc
+# read in and the include of cycle.inc made absolute, because cycle.inc stays
+# in benches/.
 proc ratio::narrow_bench {} {
+    set text [harness::read [harness::path benches/ratio.spice]]
+    set plain [harness::read [harness::path benches/plain.inc]]
+    if {[regsub -line {^\.include plain\.inc$} $text $plain text] != 1} {
+        error "benches/ratio.spice does not include plain.inc once"
+    }
     set lines {}
     set found 0
-    foreach line [split [harness::read [harness::path benches/ratio.spice]] \n] {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^xplain_mp\s} $line]} {
             set changed [regsub -nocase {\sW=\S+} $line { W=0.42} line]
             incr changed [regsub -nocase {\snf=\S+} $line { nf=1} line]
@@ -112,8 +118,8 @@ set half_ns   3125.0
 # ----------------------------------------------------------------------------
 
 test ratio-1.1 {plain MN and MP have the model and sizes of XMN and XMP} -body {
-    list [ratio::same benches/ratio.spice xplain_mn XMN] \
-        [ratio::same benches/ratio.spice xplain_mp XMP] \
+    list [ratio::same benches/plain.inc xplain_mn XMN] \
+        [ratio::same benches/plain.inc xplain_mp XMP] \
         [ratio::same tests/cases/plain_mn_current.spice xmn XMN]
 } -result {ok ok ok}
 

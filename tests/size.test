@@ -142,18 +142,20 @@ test size-5.2 {a reset left 50 mV short lowers the level by that share} -body {
 # ----------------------------------------------------------------------------
 # Second source of the boost level
 # ----------------------------------------------------------------------------
-# The model of the drawn driver, without the wiring of a layout, against the
-# tran bench's vgn_v and vgp_v on its schematic at tt 27 C and 0.4 V. A factor of 2 in Cgg moves the level
-# by about 3 %, a dropped CB by far more, so 2 % catches both.
+# The model of the signed-off sizing, without the wiring of a layout, against
+# the tran bench's vgn_v and vgp_v on its schematic at tt 27 C and 0.4 V. A
+# factor of 2 in Cgg moves the level by about 3 %, a dropped CB by far more,
+# so 2 % catches both.
 
-test size-6.1 {boosted gate levels of the drawn driver agree with the tran bench} -setup {
+test size-6.1 {boosted gate levels of the signed-off sizing agree with the tran bench} -setup {
     set zarin::size::wired 0
 } -cleanup {
     set zarin::size::wired 1
 } -body {
     set kit [zarin::kit::resolve sky130A]
     set context [zarin::size::corner $kit [file join $sizetest::root build char] tt 27]
-    set model [zarin::size::model $context [zarin::size::drawn_design] 0.4 10e-12 160e3]
+    set design [dict get [zarin::size::read_params [file join $sizetest::root design zd_driver.params]] design]
+    set model [zarin::size::model $context $design 0.4 10e-12 160e3]
     set bench [harness::run build/xschem/zd_driver.spice -figures {vgn_v vgp_v}]
     set result {}
     foreach {key name} {vgn vgn_v vgp vgp_v} {
@@ -364,7 +366,7 @@ test size-12.4 {a request above the rows' supply is held to the delay and swing 
 
 test size-13.1 {the drawn driver with wiring meets the sign-off delay at ss -20 C within 5 %} -body {
     set signed ""
-    foreach line [split [zarin::ngspice::read_file [file join $sizetest::root doc runs rc.csv]] \n] {
+    foreach line [split [zarin::ngspice::read_file [file join $sizetest::root doc runs second-cycle.csv]] \n] {
         if {[regexp {^delay,ss_m20 [^,]*,([^,]+),ns,layout} $line -> value]} {
             set signed $value
         }
@@ -374,6 +376,36 @@ test size-13.1 {the drawn driver with wiring meets the sign-off delay at ss -20 
     set model [expr {[dict get [zarin::size::model $context [zarin::size::drawn_design] 0.4 10e-12 160e3] delay] * 1e9}]
     list [expr {$signed ne ""}] [expr {abs($model / $signed - 1) < 0.05}]
 } -result {1 1}
+
+test size-13.3 {the signed-off sizing with wiring meets its sign-off delay at ss -20 C within 5 %} -body {
+    set signed ""
+    foreach line [split [zarin::ngspice::read_file [file join $sizetest::root doc runs rc.csv]] \n] {
+        if {[regexp {^delay,ss_m20 [^,]*,([^,]+),ns,layout} $line -> value]} {
+            set signed $value
+        }
+    }
+    set design [dict get [zarin::size::read_params [file join $sizetest::root design zd_driver.params]] design]
+    set kit [zarin::kit::resolve sky130A]
+    set context [zarin::size::corner $kit [file join $sizetest::root build char] ss -20]
+    set model [expr {[dict get [zarin::size::model $context $design 0.4 10e-12 160e3] delay] * 1e9}]
+    list [expr {$signed ne ""}] [expr {abs($model / $signed - 1) < 0.05}]
+} -result {1 1}
+
+# Net capacitances of the generated cell's extraction with wire resistance,
+# less the capacitance between the plates of each MIM, in fF (sign-off run of
+# the generated cell, 24 December 2026).
+test size-13.4 {the wiring estimate of the signed-off sizing is its extraction's within 20 %} -body {
+    set design [dict get [zarin::size::read_params [file join $sizetest::root design zd_driver.params]] design]
+    set wires [zarin::size::wiring $design]
+    set off {}
+    foreach {net extracted} {xn 12.73 xp 10.92 pw 17.15 gn 11.83 gp 7.40 inb 12.65} {
+        set ratio [expr {[dict get $wires $net] / ($extracted * 1e-15)}]
+        if {abs($ratio - 1) >= 0.2} {
+            lappend off $net [format %.2f $ratio]
+        }
+    }
+    set off
+} -result {}
 
 test size-13.2 {the wiring of the drawn cell on XN and INB is the extraction's within 10 %} -body {
     set wires [zarin::size::wiring [zarin::size::drawn_design]]

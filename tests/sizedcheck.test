@@ -187,7 +187,7 @@ proc sizedtest::netlist {params} {
 }
 
 test sized-6.1 {a params file is written as the driver's subcircuit} -body {
-    lassign [sizedtest::netlist [file join $sizedtest::root doc runs zd_driver.params]] code output made
+    lassign [sizedtest::netlist [file join $sizedtest::root design zd_driver.params]] code output made
     set text [sizedtest::read [file join $sizedtest::scratch sized.spice]]
     list $code $made [regexp -line -inline {^\.subckt.*$} $text] [regexp -line -inline {^\.ends.*$} $text] \
         [regexp -all -line {^X} $text]

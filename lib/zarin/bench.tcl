@@ -103,14 +103,15 @@ proc zarin::bench::command {args} {
         $cell.sch  [schematic $cell $design [note $cell.sch $shown]] \
         $cell.sym  [symbol [note $cell.sym $shown]] \
         $cell.yaml [datasheet $cell $request $limits \
-                        [note $cell.yaml "$shown and [zarin::sized::shown $limits_path]"]]]
+                        [note $cell.yaml "$shown and [zarin::sized::shown $limits_path]"]] \
+        $cell.plain.inc [plain $design [lmap line [note $cell.plain.inc $shown] {string replace $line 0 0 *}]]]
 
     # Every text is complete before the first file is written, so a refusal
     # leaves the folder as it was.
     dict for {name text} $texts {
         zarin::ngspice::write_file [file join $folder $name] $text
     }
-    puts "$cell.sch, $cell.sym and $cell.yaml written to $folder"
+    puts "$cell.sch, $cell.sym, $cell.yaml and $cell.plain.inc written to $folder"
 }
 
 # The first lines of every file, as comments that xschem and YAML both skip.
@@ -118,6 +119,28 @@ proc zarin::bench::note {name sources} {
     return [list \
         "# $name -- written by zarin bench driver from $sources" \
         "# Not to be edited by hand. Change the sources and run zarin bench driver again."]
+}
+
+# ----------------------------------------------------------------------------
+# Plain inverter of the ratio bench
+# ----------------------------------------------------------------------------
+# The boost gain is taken against a plain inverter of MN and MP at the
+# driver's own drawn sizes, so the bench reads them from this fragment.
+
+proc zarin::bench::plain {design note} {
+    set sizes [zarin::layout::drawn $design]
+    set lines $note
+    foreach {name device drain gate source body} {
+            xplain_mn MN plain_out plain_in 0   0
+            xplain_mp MP plain_out plain_in vdd vdd} {
+        set size [dict get $sizes $device]
+        lappend lines [format "%s %s %s %s %s sky130_fd_pr__%s L=%s W=%s nf=%d" $name $drain $gate \
+                $source $body [dict get $size model] [dict get $size L] [dict get $size W] [dict get $size nf]] \
+            "+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'" \
+            "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'" \
+            "+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0"
+    }
+    return [join $lines \n]\n
 }
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 * so the midpoint stands for the average over that swing.
 vgate  gate  0 {vdd}
 vdrain drain 0 {0.75*vdd}
-xmn    drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=4
+xmn    drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=27.54 nf=6
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -1,13 +1,13 @@
 # zarin-drive
 
-zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The schematic is drawn in xschem, the layout is drawn by a Magic Tcl script with the kit's device generators, and both are built from source and judged by `signoff`. The sizing tool, `bin/zarin`, characterises the kit's devices, sizes the driver for a requested supply, load and clock, and proves its model against ngspice, as the document "zarin size driver, sizing model" describes.
+zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The driver that is signed off is the tool's own sizing, kept in `design/zd_driver.params`: its xschem schematic, symbol and CACE datasheet are written by `bin/zarin bench driver`, its layout by a Magic Tcl generator with the kit's device generators that `bin/zarin layout driver` runs, and all are built from source and judged by `signoff`. The sizing tool, `bin/zarin`, characterises the kit's devices, sizes the driver for a requested supply, load and clock, and proves its model against ngspice, as the document "zarin size driver, sizing model" describes.
 
 ## 1. Set-up
 
 The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The commands are:
 
 ```
-make signoff    # netlist and layout of the committed driver from source, then signoff run signoff/driver.toml
+make signoff    # schematic, netlist and layout of design/*.params from source, then signoff run signoff/driver.toml
 make test       # device tables, then the project's tests
 make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
 make agreement  # zarin agreement, the sized drivers against ngspice at four corners, build/agreement.txt
@@ -15,7 +15,14 @@ make sized-check  # the tool's sizing as the schematic of a copy, signoff sim of
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check` and `bin/zarin bench driver`, and `bin/zarin help` gives their usage. `bin/zarin bench driver` writes the xschem schematic, the symbol and a CACE datasheet (format 5.2) of a params file into build/bench, with the drawn sizes that the layout takes.
+The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check`, `bin/zarin bench driver` and `bin/zarin layout driver`, and `bin/zarin help` gives their usage. The two that generate the views of a params file are:
+
+```
+bin/zarin bench driver -params design/zd_driver.params    # build/bench: schematic, symbol, CACE datasheet (format 5.2), plain inverter of the ratio bench
+bin/zarin layout driver -params design/zd_driver.params   # build/gds/zd_driver.gds, build/lef/zd_driver.lef, build/gds/zd_driver.wells.inc
+```
+
+Both take every size from the params file, with each finger on the 5 nm grid, and name the cell after the file (`-cell` names it otherwise). `make netlist` and `make layout` run them for both params files in `design/`. After a change of the model, `make size` writes a new `build/zd_driver.params`, and the sign-off run fails its `rebuilt` check until that file is copied to `design/` and the generated views that signoff compares (`xschem/`, `views/`, `benches/plain.inc`, `benches/wells.inc`) are copied from `build/`.
 
 On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 46 min 21 s on 23 December 2026 (commit 6a3ccd2). Of that, signoff gave 768 s to the benches of the sign-off run and 981 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
@@ -27,12 +34,14 @@ The folders follow the flow from schematic to sign-off.
 
 | path | contents |
 |---|---|
-| `xschem/` | schematic and symbol of `zd_driver` |
+| `design/` | params files of the signed-off driver and of the second, 40 pF cell, written by `zarin size driver` |
+| `xschem/` | schematic and symbol of `zd_driver`, written by `zarin bench driver` |
+| `views/` | LEF and CACE datasheet of `zd_driver`, written by the generators |
 | `layout/` | Magic Tcl layout generator |
-| `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, and the drawn well sizes that the layout script writes |
+| `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, the drawn well sizes that the layout generator writes and the plain inverter that `zarin bench driver` writes |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
 | `doc/` | datasheet, design review, and the generators of the datasheet tables |
 | `doc/tables/`, `doc/runs/` | tables written by `make tables` from a sign-off run, and the values that they read |
-| `bin/zarin`, `lib/zarin/` | the sizing tool and its Tcl package (units, kit, ngspice, char, size, agreement) |
+| `bin/zarin`, `lib/zarin/` | the sizing tool and its Tcl package (units, kit, ngspice, char, size, agreement, bench, layout) |
 | `.ci/run` | CI: installs, tests, builds and signs off |
