@@ -59,7 +59,7 @@ list under which it stays open.
        which the schematic and the layout are generated. On the tool's
        sizing, whose CB (26.7 um on a side) is the energy optimum of the
        search with the delay check 26 % inside its bound, it survives with
-       a gain of 51.3 at tt 85 C, see ``driver:faults:quarter_cb``.
+       a gain of 37.1 at tt 85 C, see ``driver:faults:quarter_cb``.
    * - 4
      - MUP leaks through MTP into XP while GP is held, and the next rising
        edge of IN kicks XP above VSS (0.53 V at ff 85 C, 0.4 V with MUP at
@@ -194,7 +194,7 @@ list under which it stays open.
        ``driver:faults:quarter_cb``.
      - The ``[[fault]]`` run of the sign-off run (Section 6 of the
        datasheet), now on the tool's sizing, where it survives as well
-       (gain 51.3 at tt 85 C).
+       (gain 37.1 at tt 85 C).
    * - 17
      - The well junctions of PW and XN are not in the extracted netlist. The
        kit's Magic deck extracts the p-well over the deep n-well as an

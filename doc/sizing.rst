@@ -351,7 +351,8 @@ side. A case that the tool refuses counts as a miss of all its figures. A
 miss must stand in the pending list as ``zarin:agreement:CASE:CORNER:FIGURE``
 with both figures, and a listed row that agrees again is an error too. The
 table below was written by the CI run of commit 6a3ccd2 (.ci/run on a
-clean clone, 2 cores, 23 December 2026).
+clean clone, 2 cores, 23 December 2026), and ``zarin agreement`` on commit
+bc1230e (24 December 2026) wrote it again unchanged.
 
 .. literalinclude:: runs/agreement.txt
 
@@ -447,8 +448,9 @@ fails the sign-off run until the params file is committed again.
 
 Before views are generated, ``make sized-check`` runs the binding rows on
 the schematic of the sizing, the mc bench with the row's 40 samples and
-seed. The table below was written by the run named in Section 4 of the
-datasheet.
+seed. The table below was written by ``make sized-check`` on commit bc1230e
+(2 cores, 24 December 2026). Its gain is taken against the plain inverter
+at the same sizes, as the sign-off run takes it.
 
 .. literalinclude:: runs/sized-check.txt
 

@@ -195,7 +195,7 @@ test benchdriver-2.4 {a device that topology A lacks is refused and nothing is w
 test benchdriver-2.5 {a cell name that cannot name a subcircuit is refused} -body {
     lassign [benchtest::bench refused -cell 40p] folder code output
     list $code [lindex [split $output \n] 0] [file exists $folder]
-} -result {1 {zarin bench: cell name '40p' cannot name a subcircuit (letters, digits and _ only)} 0}
+} -result {1 {zarin bench: cell name '40p' cannot name a cell (a letter, then letters, digits and _)} 0}
 
 # ----------------------------------------------------------------------------
 # Schematic netlist

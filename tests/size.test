@@ -364,7 +364,7 @@ test size-12.4 {a request above the rows' supply is held to the delay and swing 
 # the wiring adds about 23 ns to the rise. Without the wiring the model is
 # about 20 % short there, so 5 % catches a lost net.
 
-test size-13.1 {the drawn driver with wiring meets the sign-off delay at ss -20 C within 5 %} -body {
+test size-13.1 {the second-cycle cell with wiring meets its sign-off delay at ss -20 C within 5 %} -body {
     set signed ""
     foreach line [split [zarin::ngspice::read_file [file join $sizetest::root doc runs second-cycle.csv]] \n] {
         if {[regexp {^delay,ss_m20 [^,]*,([^,]+),ns,layout} $line -> value]} {

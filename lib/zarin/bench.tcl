@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.tcl -- schematic, symbol and CACE datasheet of a sized driver
+# bench.tcl -- schematic, symbol, datasheet and plain inverter of a driver
 # ============================================================================
 
 namespace eval zarin::bench {
@@ -79,13 +79,7 @@ proc zarin::bench::command {args} {
     set params [dict get $options -params]
     set limits_path [dict get $options -limits]
     set folder [dict get $options -o]
-    set cell [dict get $options -cell]
-    if {$cell eq ""} {
-        set cell [file rootname [file tail $params]]
-    }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
-        zarin::fail "cell name '$cell' cannot name a subcircuit (letters, digits and _ only)"
-    }
+    set cell [zarin::layout::cell_name $params [dict get $options -cell]]
     if {[file exists $folder] && ![file isdirectory $folder]} {
         zarin::fail "-o $folder is a file, where a folder is expected"
     }

@@ -35,6 +35,18 @@ proc zarin::layout::drawn {design} {
     return $sizes
 }
 
+# The cell of a params file is named after the file unless a name is given,
+# and the name must serve as a subcircuit and as a Magic cell.
+proc zarin::layout::cell_name {path cell} {
+    if {$cell eq ""} {
+        set cell [file rootname [file tail $path]]
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        zarin::fail "cell name '$cell' cannot name a cell (a letter, then letters, digits and _)"
+    }
+    return $cell
+}
+
 # ----------------------------------------------------------------------------
 # Range of the generator
 # ----------------------------------------------------------------------------
@@ -92,13 +104,7 @@ proc zarin::layout::command {args} {
     set options [zarin::options {-params design/zd_driver.params -cell "" -o build -kit sky130A} \
         [lrange $args 1 end]]
     set path [dict get $options -params]
-    set cell [dict get $options -cell]
-    if {$cell eq ""} {
-        set cell [file rootname [file tail $path]]
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
-        zarin::fail "'$cell' cannot name a cell"
-    }
+    set cell [cell_name $path [dict get $options -cell]]
     set design [dict get [zarin::size::read_params $path] design]
     zarin::netlist::check $path $design
     set sizes [drawn $design]
