@@ -24,7 +24,7 @@ bin/zarin layout driver -params design/zd_driver.params   # build/gds/zd_driver.
 
 Both take every size from the params file, with each finger on the 5 nm grid, and name the cell after the file (`-cell` names it otherwise). `make netlist` and `make layout` run them for both params files in `design/`. After a change of the model, `make size` writes a new `build/zd_driver.params`, and the sign-off run fails its `rebuilt` check until that file is copied to `design/` and the generated views that signoff compares (`xschem/`, `views/`, `benches/plain.inc`, `benches/wells.inc`) are copied from `build/`.
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 46 min 21 s on 23 December 2026 (commit 6a3ccd2). Of that, signoff gave 768 s to the benches of the sign-off run and 981 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build; the run prints no time for each of them. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 42 min 31 s on 24 December 2026 (commit f98c4fd). Of that, signoff gave 656 s to the benches of the sign-off run and 897 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build of both cells; the run prints no time for each of them. Its values table, agreement table and sized-check table equal, byte for byte, those of the sign-off run of commit bc1230e that the datasheet tables were written from. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
