@@ -14,7 +14,6 @@ namespace eval benchtest {
 lappend auto_path [file join $benchtest::root lib]
 package require zarin
 
-testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists env(PDK_ROOT)]}]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -181,16 +180,16 @@ test benchdriver-2.1 {a missing params file is refused and nothing is written} -
 } -result {1 {zarin bench: cannot read tests/cases/benchdriver_none.params} {}}
 
 test benchdriver-2.2 {a garbled line is refused and nothing is written} -body {
-    benchtest::refused benchdriver_garbled.params
-} -result {1 {zarin bench: tests/cases/benchdriver_garbled.params:10: cannot read 'MTN      w 6.9      l 0.35   nf two'} {}}
+    benchtest::refused params_garbled.params
+} -result {1 {zarin bench: tests/cases/params_garbled.params:10: cannot read 'MTN      w 6.9      l 0.35   nf two'} {}}
 
 test benchdriver-2.3 {a params file without MRN is refused and nothing is written} -body {
-    benchtest::refused benchdriver_no_mrn.params
-} -result {1 {zarin bench: tests/cases/benchdriver_no_mrn.params gives no size for MRN} {}}
+    benchtest::refused params_no_mrn.params
+} -result {1 {zarin bench: tests/cases/params_no_mrn.params gives no size for MRN} {}}
 
 test benchdriver-2.4 {a device that topology A lacks is refused and nothing is written} -body {
-    benchtest::refused benchdriver_unknown.params
-} -result {1 {zarin bench: tests/cases/benchdriver_unknown.params:19: device line 'MXX w 2 l 0.35 nf 1' cannot be used} {}}
+    benchtest::refused params_unknown.params
+} -result {1 {zarin bench: tests/cases/params_unknown.params:19: device line 'MXX w 2 l 0.35 nf 1' cannot be used} {}}
 
 test benchdriver-2.5 {a cell name that cannot name a subcircuit is refused} -body {
     lassign [benchtest::bench refused -cell 40p] folder code output
@@ -201,7 +200,7 @@ test benchdriver-2.5 {a cell name that cannot name a subcircuit is refused} -bod
 # Schematic netlist
 # ----------------------------------------------------------------------------
 
-test benchdriver-3.1 {the schematic netlists to the subcircuit with the nets and drawn sizes} -constraints xschem -body {
+test benchdriver-3.1 {the schematic netlists to the subcircuit with the nets and drawn sizes} -body {
     set params [file join $benchtest::root design zd_driver.params]
     lassign [benchtest::bench netlist -params $params] folder
     set text [benchtest::netlist [file join $folder zd_driver.sch]]
@@ -209,7 +208,7 @@ test benchdriver-3.1 {the schematic netlists to the subcircuit with the nets and
         [benchtest::compare [benchtest::devices $text] [benchtest::expected $params]]
 } -result {{{.subckt zd_driver IN OUT VDD VSS}} {}}
 
-test benchdriver-3.2 {zd_driver_40p matches zarin netlist but for the grid, W within nf times half a grid step} -constraints xschem -body {
+test benchdriver-3.2 {zd_driver_40p matches zarin netlist but for the grid, W within nf times half a grid step} -body {
     set params [file join $benchtest::root design zd_driver_40p.params]
     lassign [benchtest::bench netlist40 -params $params] folder
     set schematic [benchtest::devices [benchtest::netlist [file join $folder zd_driver_40p.sch]]]

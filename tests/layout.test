@@ -126,9 +126,9 @@ foreach {key device} {finger MN fingers MP length MUP side CN} {
 set index 0
 foreach {name pattern} {
     missing.params          {*cannot read*}
-    layout_garbled.params   {*cannot read 'MN*nf six'*}
-    layout_no_mrn.params    {*gives no size for MRN*}
-    layout_unknown_device.params {*device line 'MXX*cannot be used*}
+    params_garbled.params   {*cannot read 'MTN*nf two'*}
+    params_no_mrn.params    {*gives no size for MRN*}
+    params_unknown.params   {*device line 'MXX*cannot be used*}
     layout_wide_finger.params    {*MN a finger width of 41 um, past the generator's range*}
     layout_wide_side.params      {*CN a side of 101 um, past the generator's range*}
 } {
@@ -160,7 +160,7 @@ test layout-3.8 {without magic on the path the command fails} -body {
 } -result {1 1 {}}
 
 test layout-3.9 {a refusal prints no usage, an unknown option prints it} -body {
-    lassign [layouttest::zarin layout driver -params [layouttest::case layout_no_mrn.params] \
+    lassign [layouttest::zarin layout driver -params [layouttest::case params_no_mrn.params] \
         -o $layouttest::scratch] code refusal
     lassign [layouttest::zarin layout driver -width 3] code option
     list [string match *usage:* $refusal] [string match {*unknown option '-width'*usage: zarin layout driver*} $option]

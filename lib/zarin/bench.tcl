@@ -98,7 +98,7 @@ proc zarin::bench::command {args} {
         $cell.sym  [symbol [note $cell.sym $shown]] \
         $cell.yaml [datasheet $cell $request $limits \
                         [note $cell.yaml "$shown and [zarin::sized::shown $limits_path]"]] \
-        $cell.plain.inc [plain $design [lmap line [note $cell.plain.inc $shown] {string replace $line 0 0 *}]]]
+        $cell.plain.inc [plain $design [note $cell.plain.inc $shown *]]]
 
     # Every text is complete before the first file is written, so a refusal
     # leaves the folder as it was.
@@ -108,11 +108,11 @@ proc zarin::bench::command {args} {
     puts "$cell.sch, $cell.sym, $cell.yaml and $cell.plain.inc written to $folder"
 }
 
-# The first lines of every file, as comments that xschem and YAML both skip.
-proc zarin::bench::note {name sources} {
+# The first lines of every file, as comments that xschem, YAML and SPICE skip.
+proc zarin::bench::note {name sources {mark #}} {
     return [list \
-        "# $name -- written by zarin bench driver from $sources" \
-        "# Not to be edited by hand. Change the sources and run zarin bench driver again."]
+        "$mark $name -- written by zarin bench driver from $sources" \
+        "$mark Not to be edited by hand. Change the sources and run zarin bench driver again."]
 }
 
 # ----------------------------------------------------------------------------
