@@ -49,7 +49,7 @@ set NETS [dict create \
 set WIRE [dict create \
     track 0.5  track_gap 0.4  rail 0.8  out 1.0  riser 0.26 \
     m3 0.4  m3_supply 0.8  m4_stub 0.6 \
-    ring 0.6  tap_gap 0.4  well_gap 1.4 \
+    ring 0.6  tap_gap 0.4  well_gap 1.4  strap 0.41  pin 1.0  pin_stub 3.0 \
 ]
 
 # Floorplan spacings (y of row A's ring bottoms is 0).
@@ -502,30 +502,63 @@ proc row_tracks {} {
 # ----------------------------------------------------------------------------
 
 proc draw_wells {} {
-    global XY GEO POS
+    global XY GEO POS TRACK_Y WIRE
     # XN n-well over MRN and MTN (their own wells are inside it).
     set r0 [ring_abs MRN]; set r1 [ring_abs MTN]
     set m [expr {0.085 + 0.18}]
     set XY(xn_well) [list [expr {[lindex $r0 0] - $m}] [expr {min([lindex $r0 1],[lindex $r1 1]) - $m}] \
                           [expr {[lindex $r1 2] + $m}] [expr {max([lindex $r0 3],[lindex $r1 3]) + $m}]]
     rect nwell {*}$XY(xn_well)
-    # Deep n-well around MTP, MRP, MBX and MBS; the hole in the n-well is the
-    # p-well PW.
-    set top [expr {[tcl::mathfunc::max {*}[lmap name {MTP MRP MBX MBS} {lindex [ring_abs $name] 3}]] + 0.085 + 0.4}]
-    set XY(dnw) [list $XY(dnw_left) [expr {-0.485 - 1.03}] $XY(dnw_right) [expr {$top + 1.03}]]
-    lassign $XY(dnw) d0 d1 d2 d3
-    # One VDD n-well: MIP, MUP, MP and the deep n-well's ring.
-    set left [expr {[tap_edge MIP left] - 0.18}]
-    set bottom [expr {[lindex [ring_abs MP] 1] - 0.085 - 0.18}]
-    set right [expr {max($d2 + 0.4, [tap_edge MP right] + 0.18)}]
-    rect nwell $left $bottom $right [expr {$d3 + 0.4}]
-    set XY(pw_well) [list [expr {$d0+1.03}] [expr {$d1+1.03}] [expr {$d2-1.03}] [expr {$d3-1.03}]]
-    box values {*}[lmap v $XY(pw_well) {um $v}]
-    erase nwell
-    rect dnwell $d0 $d1 $d2 $d3
-    # n-tap ring of the deep n-well, in its n-well ring (li only: risers cross it).
+
+    # PW hugs each of its four devices: one box per device, 0.4 um clear of
+    # its tap ring, so the p-well steps down over the short ones.
+    set XY(pw_boxes) {}
+    foreach name {MTP MRP MBX MBS} {
+        lassign [ring_abs $name] x0 y0 x1 y1
+        set e [expr {0.085 + 0.4}]
+        lappend XY(pw_boxes) [list [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]]
+    }
+    set left  [lindex $XY(pw_boxes) 0 0]
+    set right [lindex $XY(pw_boxes) end 2]
+    set top   [tcl::mathfunc::max {*}[lmap box $XY(pw_boxes) {lindex $box 3}]]
+
+    # Deep n-well 1.03 um beyond PW at the sides, and down to the VDD rail
+    # and up past track c1a, so that its tap ring lies where no m1 riser
+    # crosses and can carry a closed m1 strap.
     set i 0.315
-    tap_ring nsd nsc [expr {$d0+$i}] [expr {$d1+$i}] [expr {$d2-$i}] [expr {$d3-$i}] 0.41 0
+    set s [dict get $WIRE strap]
+    set ring_top [expr {$TRACK_Y(c1a) + [dict get $WIRE track]/2.0 + 0.3 + $s/2.0}]
+    set d3 [expr {max($top + 1.03, $ring_top + $i)}]
+    set XY(dnw) [list [expr {$left - 1.03}] [expr {$TRACK_Y(VDD) - $i}] [expr {$right + 1.03}] $d3]
+    lassign $XY(dnw) d0 d1 d2 d3
+
+    # One VDD n-well: MIP, MUP, MP and the deep n-well's ring.
+    set nleft [expr {[tap_edge MIP left] - 0.18}]
+    set nbottom [expr {[lindex [ring_abs MP] 1] - 0.085 - 0.18}]
+    set nright [expr {max($d2 + 0.4, [tap_edge MP right] + 0.18)}]
+    rect nwell $nleft $nbottom $nright [expr {$d3 + 0.4}]
+    foreach box $XY(pw_boxes) {
+        box values {*}[lmap v $box {um $v}]
+        erase nwell
+    }
+    rect dnwell $d0 $d1 $d2 $d3
+
+    # n-tap ring of the deep n-well, strapped in m1 on every side
+    set XY(dnw_ring) [list [expr {$d0+$i}] [expr {$d1+$i}] [expr {$d2-$i}] [expr {$d3-$i}]]
+    tap_ring nsd nsc {*}$XY(dnw_ring) $s 1
+}
+
+# p+ collector ring on VSS around the XN n-well. Its bottom side lies under
+# the VSS rail and its top side above track c1a, outside every m1 riser of
+# MRN and MTN.
+proc draw_collector {} {
+    global XY TRACK_Y WIRE
+    set s [dict get $WIRE strap]
+    set c [expr {0.3 + $s/2.0}]
+    lassign $XY(xn_well) x0 y0 x1 y1
+    set top [expr {$TRACK_Y(c1a) + [dict get $WIRE track]/2.0 + 0.3 + $s/2.0}]
+    set XY(collector) [list [expr {$x0-$c}] $TRACK_Y(VSS) [expr {$x1+$c}] $top]
+    tap_ring psd psc {*}$XY(collector) $s 1
 }
 
 # ----------------------------------------------------------------------------
@@ -538,16 +571,16 @@ proc wire_rows {} {
     set T1 $TRACK_Y(T1); set T2 $TRACK_Y(T2)
     set VDD $TRACK_Y(VDD); set VSS $TRACK_Y(VSS)
     foreach {name dest extra} [list \
-        MRN [list VDD $VDD XN $T1] {} \
+        MRN [list VDD $T2 XN $T1] {} \
         MTN [list GN $T2 XN $T1] {} \
         MDN [list GN $T2 VSS $VSS] {} \
         MIN [list INB $T2 VSS $VSS] {} \
         MIP [list INB $T2 VDD $VDD] {} \
-        MUP [list GP $T2 VDD $VDD] [list VDD $T1] \
+        MUP [list GP $T2 VDD $VDD] {} \
         MTP [list GP $T2 XP $T1] {} \
-        MRP [list VSS $VSS XP $T1] {} \
+        MRP [list VSS $T2 XP $T1] {} \
         MBX [list PW [pw_end MBX] XP $T1] {} \
-        MBS [list PW [pw_end MBS] VSS $VSS] {} \
+        MBS [list PW [pw_end MBS] VSS $T2] {} \
     ] {
         wire_strips $name $dest $extra
         for {set i 0} {$i < [nstrips $name]} {incr i} {
@@ -559,12 +592,14 @@ proc wire_rows {} {
             if {[dict exists $extra $net]} { on_track T1 $net [strip_x $name $i] }
         }
     }
-    # Row B: OUT on T1B, MP's VDD on T2B, MN's VSS straight down to the ring.
-    wire_strips MN [list OUT $TRACK_Y(T1B) VSS "m1:$XY(ring_bottom)"]
+    # Row B: OUT on T1B, MN's VSS and MP's VDD on T2B, each its own rail
+    # out to the cell edge.
+    wire_strips MN [list OUT $TRACK_Y(T1B) VSS $TRACK_Y(T2B)]
     wire_strips MP [list OUT $TRACK_Y(T1B) VDD $TRACK_Y(T2B)]
-    for {set i 1} {$i < [nstrips MN]} {incr i 2} { on_track T1B OUT [strip_x MN $i] }
-    for {set i 0} {$i < [nstrips MP]} {incr i} {
-        on_track [expr {$i % 2 ? "T1B" : "T2B"}] [strip_net MP $i] [strip_x MP $i]
+    foreach name {MN MP} {
+        for {set i 0} {$i < [nstrips $name]} {incr i} {
+            on_track [expr {$i % 2 ? "T1B" : "T2B"}] [strip_net $name $i] [strip_x $name $i]
+        }
     }
 }
 
@@ -614,6 +649,7 @@ proc route_IN {} {
     set xs [expr {max(abs($xa), abs($xb))}]
     set y $TRACK_Y(c1b)
     rect m4 [expr {-$xs}] [expr {$y - 0.165}] $xs $ytop
+    set XY(in_top) $ytop
     # m4 to m3 on the spine, m3 to m2 (c1b) at the channel's right side.
     set x2 [expr {[lindex $XY(channel) 1] - 0.28}]
     set x3 [expr {$x2 - 0.6}]
@@ -621,15 +657,20 @@ proc route_IN {} {
     hwire m3 $x3 $x2 $y 0.32
     via2_at $x2 $y; on_track c1b IN $x2
     foreach name {MIP MRP} { on_track c1b IN [gate_riser $name $y] }
-    return [list 0 [expr {$y + 1.5}]]
 }
 
 proc route_VDD {} {
     global TRACK_Y XY WIRE
-    # dnwell ring tie: T1 (VDD from MUP) over the ring's left side.
-    set x [expr {$XY(dnw_left) + 0.315}]
-    mcon_at $x $TRACK_Y(T1)
-    via1_at $x $TRACK_Y(T1); on_track T1 VDD $x
+    # MRN's VDD (T2) down to the VDD rail on m3
+    set x [strip_x MRN 0]
+    vwire m3 $x $TRACK_Y(VDD) $TRACK_Y(T2) [dict get $WIRE m3]
+    via2_at $x $TRACK_Y(T2); via2_at $x $TRACK_Y(VDD); on_track VDD VDD $x
+
+    # The deep n-well's strap runs under the VDD rail, with a via1 each 2 um.
+    lassign $XY(dnw_ring) x0 -> x1
+    for {set x [expr {$x0 + 0.6}]} {$x < $x1 - 0.5} {set x [expr {$x + 2.0}]} {
+        via1_at $x $TRACK_Y(VDD); on_track VDD VDD $x
+    }
     # MP's VDD (T2B) up to the VDD rail. The riser steps right past the m3
     # of GP and of MBX's gate, which cross the same rails.
     set x [expr {[strip_x MP end] + 1.4}]
@@ -643,11 +684,23 @@ proc route_VDD {} {
 
 proc route_VSS {} {
     global TRACK_Y XY
-    # VSS rail ends on the guard ring's sides.
+    # The VSS rail crosses the guard ring's sides and ties them. MN's rail
+    # (T2B) does not: it reaches the cell edge by itself.
     foreach x [list [lindex $XY(ring) 0] [lindex $XY(ring) 2]] {
         on_track VSS VSS $x
         foreach dy {-0.2 0.2} { via1_at $x [expr {$TRACK_Y(VSS) + $dy}] }
     }
+    # Collector ring under the VSS rail, a via1 each 2 um.
+    lassign $XY(collector) x0 -> x1
+    for {set x [expr {$x0 + 0.6}]} {$x < $x1 - 0.5} {set x [expr {$x + 2.0}]} {
+        via1_at $x $TRACK_Y(VSS); on_track VSS VSS $x
+    }
+    # Rails out to the cell edge: each track ends 0.3 um past its last point,
+    # which is the outer edge of the guard ring's m1.
+    lassign $XY(ring) x0 -> x1
+    foreach x [list $x0 $x1] { on_track VDD VDD $x }
+    on_track T2B VSS $x0
+    on_track T2B VDD $x1
 }
 
 # ----------------------------------------------------------------------------
@@ -736,7 +789,9 @@ proc gate_to_track {name track net} {
 }
 
 proc route_PW {} {
+    global TRACK_Y
     gate_to_track MBX VSS VSS
+    via2_at [gate_x MBX] $TRACK_Y(T2); on_track T2 VSS [gate_x MBX]
     gate_to_track MBS T1 XP
     # The rings of the four devices (li) are joined across their gaps, so
     # that MTP and MRP reach PW through li and not only through the well.
@@ -744,6 +799,34 @@ proc route_PW {} {
         set top [expr {min([lindex [ring_abs $left] 3], [lindex [ring_abs $right] 3])}]
         rect li [expr {[tap_edge $left right] - 0.1}] [lindex [ring_abs $left] 1] \
                 [expr {[tap_edge $right left] + 0.1}] $top
+        rect m1 [expr {[tap_edge $left right] - 0.1}] [lindex [ring_abs $left] 1] \
+                [expr {[tap_edge $right left] + 0.1}] $top
+    }
+    foreach name {MTP MRP MBX MBS} { pw_strap $name }
+}
+
+# m1 with mcon along the sides and top of a PW device's ring. Strip risers
+# cross the bottom side and a gate riser may cross the top, so those stay li.
+proc pw_strap {name} {
+    global NETS
+    lassign [ring_abs $name] x0 y0 x1 y1
+    set e 0.4
+    foreach x [list $x0 $x1] {
+        vwire m1 $x $y0 $y1 0.23
+        vwire mcon $x [expr {$y0+$e}] [expr {$y1-$e}] 0.17
+    }
+    set pieces [list [list $x0 $x1]]
+    if {[dict get [dict get $NETS $name] gate] in {INB IN}} {
+        set g [gate_x $name]
+        set pieces [list [list $x0 [expr {$g - 0.6}]] [list [expr {$g + 0.6}] $x1]]
+    }
+    foreach piece $pieces {
+        lassign $piece a b
+        if {$b - $a < 1.0} continue
+        hwire m1 [expr {$a - 0.115}] [expr {$b + 0.115}] $y1 0.23
+        set ma [expr {$a == $x0 ? $a + $e : $a + 0.2}]
+        set mb [expr {$b == $x1 ? $b - $e : $b - 0.2}]
+        if {$mb - $ma >= 0.17} { hwire mcon $ma $mb $y1 0.17 }
     }
 }
 
@@ -768,20 +851,63 @@ proc draw_guard_ring {} {
     tap_ring psd psc $x0 $y0 $x1 $y1 [dict get $WIRE ring] 1
 }
 
-proc port_label {name index layer x y use class} {
-    box values [um $x] [um $y] [um $x] [um $y]
+proc port_label {name index layer box use class} {
+    box values {*}[lmap v $box {um $v}]
     label $name c $layer
     port make $index
     port use $use
     port class $class
 }
 
-proc draw_ports {in_xy} {
-    global TRACK_Y XY
-    port_label IN  1 m4 {*}$in_xy signal input
-    port_label OUT 2 m2 0.0 $TRACK_Y(T1B) signal output
-    port_label VDD 3 m2 0.0 $TRACK_Y(VDD) power inout
-    port_label VSS 4 m1 [expr {[lindex $XY(ring) 0] - 0.2}] 0.0 ground inout
+# Pins at the cell edge, one layer each: IN on m4 up the axis between the
+# plates to the top edge, OUT on m3 from its bar down the axis to the bottom
+# edge, VDD and VSS on their m2 rails. The LEF is written with -pinonly, so
+# only these label boxes are pins and the rest of each net is obstruction.
+proc draw_ports {} {
+    global TRACK_Y XY WIRE GEO
+    lassign $XY(ring) x0 y0 x1 y1
+    set h [expr {[dict get $WIRE ring] / 2.0}]
+    set edge [list [expr {$x0-$h}] [expr {$y0-$h}] [expr {$x1+$h}] [expr {$y1+$h}]]
+    set p [expr {[dict get $WIRE pin] / 2.0}]
+
+    set in [list [expr {-$p}] $XY(in_top) $p [lindex $edge 3]]
+    rect m4 {*}$in
+
+    set o [dict get $WIRE out]
+    set out [list [expr {-$p}] [lindex $edge 1] $p [expr {$TRACK_Y(T1B) + $o/2.0}]]
+    rect m3 {*}$out
+    rect via2 -0.42 [expr {$TRACK_Y(T1B) - 0.42}] 0.42 [expr {$TRACK_Y(T1B) + 0.42}]
+
+    port_label IN  1 m4 $in  signal input
+    port_label OUT 2 m3 $out signal output
+
+    # The supply rails cross the whole cell; each end is a pin.
+    set r [expr {[dict get $WIRE rail] / 2.0}]
+    set stub [dict get $WIRE pin_stub]
+    foreach {net index use} {VDD 3 power VSS 4 ground} {
+        set y0 [expr {$TRACK_Y($net) - $r}]; set y1 [expr {$TRACK_Y($net) + $r}]
+        set left [lindex $edge 0]; set right [lindex $edge 2]
+        port_label $net $index m2 [list $left $y0 [expr {$left + $stub}] $y1] $use inout
+        port_label $net $index m2 [list [expr {$right - $stub}] $y0 $right $y1] $use inout
+    }
+
+    # Rails of the output devices, also pins: MN's VSS to the left edge and
+    # MP's VDD to the right edge.
+    set b [expr {$o / 2.0}]
+    set mn [list [lindex $edge 0] [expr {$TRACK_Y(T2B)-$b}] [expr {[strip_x MN 0] - 0.3}] [expr {$TRACK_Y(T2B)+$b}]]
+    set mp [list [expr {[strip_x MP end] + 0.3}] [expr {$TRACK_Y(T2B)-$b}] [lindex $edge 2] [expr {$TRACK_Y(T2B)+$b}]]
+    port_label VSS 4 m2 $mn ground inout
+    port_label VDD 3 m2 $mp power inout
+
+    # An m5 obstruction over each boost plate, for the LEF. Magic locks its
+    # obstruction types against painting, so obsm5 is unlocked first.
+    tech unlock obsm5
+    foreach cap {CN CP} {
+        lassign [plate_abs $cap m3] x0 y0 x1 y1
+        lassign [plate_abs $cap capm] c0 -> c1
+        if {$cap eq "CN"} { set x1 [expr {$c1 + 0.14}] } else { set x0 [expr {$c0 - 0.14}] }
+        rect obsm5 $x0 $y0 $x1 $y1
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -805,7 +931,7 @@ proc write_gds {path} {
 proc write_lef {path} {
     file mkdir [file dirname $path]
     file delete -force $path
-    lef write $path
+    lef write $path -pinonly
     if {![file exists $path] || [file size $path] == 0} {
         error "Magic wrote no LEF at $path"
     }
@@ -822,12 +948,37 @@ proc write_wells {path} {
     file mkdir [file dirname $path]
     set f [open $path w]
     puts $f "* [file tail $path] -- drawn well junctions of $TOP, written by layout/zd_driver.tcl"
-    foreach {name box} [list pw $XY(pw_well) xn $XY(xn_well)] {
-        lassign $box x0 y0 x1 y1
-        set w [expr {$x1 - $x0}]; set h [expr {$y1 - $y0}]
-        puts $f [format ".param %s_area = %.4f %s_perim = %.4f" $name [expr {$w * $h}] $name [expr {2 * ($w + $h)}]]
-    }
+    lassign [skyline $XY(pw_boxes)] area perim
+    puts $f [format ".param %s_area = %.4f %s_perim = %.4f" pw $area pw $perim]
+    lassign $XY(xn_well) x0 y0 x1 y1
+    set w [expr {$x1 - $x0}]; set h [expr {$y1 - $y0}]
+    puts $f [format ".param %s_area = %.4f %s_perim = %.4f" xn [expr {$w * $h}] xn [expr {2 * ($w + $h)}]]
     close $f
+}
+
+# Area and perimeter of a union of boxes that share one bottom edge and
+# overlap in x, as PW's boxes do.
+proc skyline {boxes} {
+    set xs {}
+    foreach box $boxes { lappend xs [lindex $box 0] [lindex $box 2] }
+    set xs [lsort -real -unique $xs]
+    set bottom [lindex $boxes 0 1]
+    set area 0.0
+    set perim 0.0
+    set last 0.0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set a [lindex $xs $i]; set b [lindex $xs [expr {$i + 1}]]
+        set h 0.0
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            if {$x0 <= $a && $x1 >= $b} { set h [expr {max($h, $y1 - $bottom)}] }
+        }
+        if {$h == 0.0} { error "PW boxes leave a gap at x $a" }
+        set area [expr {$area + ($b - $a) * $h}]
+        set perim [expr {$perim + 2 * ($b - $a) + abs($h - $last)}]
+        set last $h
+    }
+    return [list $area [expr {$perim + $last}]]
 }
 
 proc fix_gds_dates {path} {
@@ -861,6 +1012,7 @@ proc main {} {
     build_devices
     place_devices
     draw_wells
+    draw_collector
     wire_rows
     route_XN
     route_XP
@@ -868,13 +1020,13 @@ proc main {} {
     route_GN
     route_GP
     route_INB
-    set in_xy [route_IN]
+    route_IN
     route_VDD
     guard_ring_box
     route_VSS
     draw_tracks
     draw_guard_ring
-    draw_ports $in_xy
+    draw_ports
     select top cell
     puts "$TOP: bounding box [i2um [select bbox]] um"
     select clear

@@ -187,4 +187,43 @@ test layout-4.1 {the committed params give the same views twice} -setup {
     file delete -force $layouttest::scratch
 } -result {{gds/zd_driver.gds gds/zd_driver.wells.inc lef/zd_driver.lef} 1}
 
+# The wells written by the generator against KLayout's reading of the GDS:
+# PW is the deep n-well less the n-well, the XN well the lone n-well island.
+test layout-4.2 {the drawn wells of both cells equal KLayout's measure of the GDS} -setup {
+    file delete -force $layouttest::scratch
+} -body {
+    set found {}
+    foreach params {zd_driver zd_driver_40p} {
+        lassign [layouttest::zarin layout driver -params [file join $layouttest::root design $params.params] \
+            -o $layouttest::scratch] code output
+        if {$code} { return $output }
+        set measured [exec klayout -b -rd gds=$layouttest::scratch/gds/$params.gds \
+            -r [layouttest::case wells_measure.py]]
+        set written [layouttest::read_bytes $layouttest::scratch/gds/$params.wells.inc]
+        foreach line [split $measured \n] {
+            lassign $line well area perimeter
+            if {![regexp "${well}_area = (\\S+) ${well}_perim = (\\S+)" $written -> a p]} {
+                return "$params.wells.inc has no $well"
+            }
+            lappend found [expr {abs($a - $area) < 1e-3 && abs($p - $perimeter) < 1e-3}]
+        }
+    }
+    set found
+} -cleanup {
+    file delete -force $layouttest::scratch
+} -result {1 1 1 1}
+
+# PW's boxes share a bottom edge, and a short box between two tall ones
+# leaves a valley whose sides add to the perimeter.
+test layout-4.3 {the p-well outline of stepped boxes, in both orders} -body {
+    set generator [interp create]
+    $generator eval [list set zd_driver_inner 1]
+    $generator eval [list source [file join $layouttest::root layout zd_driver.tcl]]
+    set boxes {{0 0 2 3} {1.5 0 4 1} {3.5 0 6 2}}
+    list [$generator eval [list skyline $boxes]] [$generator eval [list skyline [lreverse $boxes]]] \
+        [catch {$generator eval [list skyline {{0 0 1 1} {2 0 3 1}}]}]
+} -cleanup {
+    interp delete $generator
+} -result {{12.5 20.0} {12.5 20.0} 1}
+
 cleanupTests
