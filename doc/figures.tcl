@@ -9,7 +9,8 @@ package require zarin
 namespace eval figures {
     variable usage "usage: tclsh doc/figures.tcl -run TEXT -limits LIMITS.toml VALUES.csv\
                     \[-against OTHER.csv -against-run TEXT\]\
-                    \[-first FIRST.csv -first-run TEXT \[-first-name NAME\]\]"
+                    \[-first FIRST.csv -first-run TEXT \[-first-name NAME\]\],\
+                    or with -summary and neither"
     variable moved 0.01
 }
 
@@ -235,6 +236,75 @@ proc figures::first_table {limits values firsts run first_run {label "first draw
     return $text
 }
 
+# The typical figure is that of the first corner at tt and 27 C.
+proc figures::typical {limits} {
+    foreach corner [dict get $limits corners] {
+        set process [zarin::limits::lookup [dict get $limits processes] $corner]
+        set temp    [zarin::limits::lookup [dict get $limits temperatures] $corner]
+        if {$process eq "tt" && [string is double -strict $temp] && $temp == 27} {
+            return $corner
+        }
+    }
+    fail [dict get $limits path] "has no corner at tt and 27 C for the typical figure"
+}
+
+# Words such as |VGS| would be read as markup by reStructuredText, so the
+# marks that start markup are escaped.
+proc figures::plain {text} {
+    set text [string map {\\ \\\\ * \\* ` \\` | \\|} $text]
+    return [regsub -all {_(?=\W|$)} $text {\\_}]
+}
+
+proc figures::summary_table {limits values run} {
+    lassign [columns $limits] columns labels
+    set typical [typical $limits]
+    set body {}
+    dict for {name spec} [dict get $limits rows] {
+        set found [zarin::limits::lookup $values $name]
+        set places {}
+        foreach corner $columns label $labels {
+            if {[dict exists $found $corner]} {
+                lappend places $label
+            }
+        }
+
+        # least and greatest
+        set picked {}
+        foreach corner [extremes $found $columns] {
+            if {$corner eq ""} {
+                lappend picked none ""
+            } else {
+                lappend picked [shown $spec [dict get $found $corner text]] \
+                    [lindex $labels [lsearch -exact $columns $corner]]
+            }
+        }
+        lassign $picked least least_at greatest greatest_at
+
+        # typical
+        if {[dict exists $found $typical]} {
+            set nominal [shown $spec [dict get $found $typical text]]
+        } elseif {[llength $places]} {
+            set nominal "none ([join $places {, }])"
+        } else {
+            set nominal none
+        }
+
+        lappend body [list $name [plain [zarin::limits::lookup $spec about]] \
+            [zarin::limits::lookup $spec min] $least $least_at $nominal \
+            [zarin::limits::lookup $spec max] $greatest $greatest_at \
+            [dict get $spec unit] [status $spec $found]]
+    }
+
+    set label [lindex $labels [lsearch -exact $columns $typical]]
+    set text "Every row of the specification is listed below with its least, typical\
+              and greatest figure from the $run, and the corner of each. The\
+              typical figure is the one at $label. A row without a figure there\
+              shows none, with the corners of its figures in parentheses.\n\n"
+    set header [list row parameter "min limit" min corner typ "max limit" max corner unit status]
+    append text [simple_table $header $body]
+    return $text
+}
+
 proc figures::moved_table {limits values others run other_run} {
     variable moved
     lassign [columns $limits] columns labels
@@ -307,8 +377,9 @@ proc figures::moved_table {limits values others run other_run} {
 # Command line
 # ----------------------------------------------------------------------------
 
-# Options that take a value, and the other words in their order.
-proc figures::options {script arguments names usage} {
+# Options that take a value, flags, and the other words in their order. A
+# flag that is given is set to 1.
+proc figures::options {script arguments names usage {flags {}}} {
     set options {}
     set words   {}
     while {[llength $arguments]} {
@@ -319,6 +390,8 @@ proc figures::options {script arguments names usage} {
             }
             set arguments [lassign $arguments value]
             dict set options $word $value
+        } elseif {$word in $flags} {
+            dict set options $word 1
         } elseif {[string match -* $word]} {
             fail $script "unknown option $word, $usage"
         } else {
@@ -331,9 +404,16 @@ proc figures::options {script arguments names usage} {
 proc figures::main {arguments} {
     variable usage
     set names {-run -limits -against -against-run -first -first-run -first-name}
-    lassign [options figures.tcl $arguments $names $usage] options files
+    lassign [options figures.tcl $arguments $names $usage -summary] options files
     if {[llength $files] != 1 || ![dict exists $options -run] || ![dict exists $options -limits]} {
         fail figures.tcl $usage
+    }
+    if {[dict exists $options -summary]} {
+        foreach name {-against -against-run -first -first-run -first-name} {
+            if {[dict exists $options $name]} {
+                fail figures.tcl "-summary takes no $name, $usage"
+            }
+        }
     }
     if {[dict exists $options -against] != [dict exists $options -against-run]} {
         fail figures.tcl "-against and -against-run go together, $usage"
@@ -345,6 +425,13 @@ proc figures::main {arguments} {
     set run    [regsub -all {\s+} [string trim [dict get $options -run]] " "]
     set limits [zarin::limits::read_limits [dict get $options -limits]]
     set values [zarin::limits::read_values [lindex $files 0] $limits]
+
+    if {[dict exists $options -summary]} {
+        set text ".. Generated by doc/figures.tcl -summary from the values of the $run.\
+                  Do not edit by hand.\n\n"
+        append text [summary_table $limits $values $run]
+        return $text
+    }
 
     set text ".. Generated by doc/figures.tcl from the values of the $run.\
               Do not edit by hand.\n\n"

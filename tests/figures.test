@@ -472,4 +472,175 @@ test figures-7.4 {the included rows keep their own lines in messages} -body {
     list $code $err
 } -result {1 {tests/cases/figures_unknown_row.csv:3: row 'gain' is not in tests/cases/figures_config.toml}}
 
+# ----------------------------------------------------------------------------
+# Summary table
+# ----------------------------------------------------------------------------
+# In the rising file each row's figures grow in the corner order of the
+# limits file (ss -20, tt 27, ff 85) and in the falling file they shrink, so
+# the greater figure comes last in one and first in the other.
+
+namespace eval figures {
+    variable summary_limits tests/cases/figures_summary_limits.toml
+}
+
+proc figures::summary {values args} {
+    lassign [generate -summary -run "test run" -limits [path $figures::summary_limits] \
+        [path $values] {*}$args] code out err
+    if {$code != 0} {
+        return -code error "exit $code: $err"
+    }
+    return $out
+}
+
+# Included paths are taken from the project's root, as in the cases of the
+# configuration.
+proc figures::from_root_summary {config values args} {
+    variable root
+    set here [pwd]
+    cd $root
+    try {
+        lassign [generate -summary -limits $config [path $values] {*}$args] code out err
+    } finally {
+        cd $here
+    }
+    list $code $out [string map [list $root/ ""] [string trim $err]]
+}
+
+proc figures::summary_lines {values rows} {
+    set text [summary $values]
+    lmap row $rows {line $text 1 $row}
+}
+
+proc figures::summary_statuses {values rows} {
+    set text [summary $values]
+    lmap row $rows {lindex [line $text 1 $row] end}
+}
+
+test figures-8.1 {least and greatest with the greater figure last} -body {
+    figures::summary_lines tests/cases/figures_summary_rising.csv {delay swing bias slew}
+} -result {{delay {Propagation delay, VDD 0.4 V} {} 10.00 {ss -20} 20.00 100 30.00 {ff 85} ns met}\
+    {swing {Output swing in half a period} 95 96.00 {ss -20} 97.00 {} 98.00 {ff 85} % met}\
+    {bias {Boosted NMOS gate level} 0.3 0.3200 {ss -20} 0.4000 0.5 0.4500 {ff 85} V met}\
+    {slew {Output transition time} {} 5.000 {ss -20} 6.000 {} 7.000 {ff 85} ns {measured (stretch)}}}
+
+test figures-8.2 {least and greatest with the greater figure first} -body {
+    figures::summary_lines tests/cases/figures_summary_falling.csv {delay swing bias slew}
+} -result {{delay {Propagation delay, VDD 0.4 V} {} 10.00 {ff 85} 20.00 100 30.00 {ss -20} ns met}\
+    {swing {Output swing in half a period} 95 96.00 {ff 85} 97.00 {} 98.00 {ss -20} % met}\
+    {bias {Boosted NMOS gate level} 0.3 0.3200 {ff 85} 0.4000 0.5 0.4500 {ss -20} V met}\
+    {slew {Output transition time} {} 5.000 {ff 85} 6.000 {} 7.000 {ss -20} ns {measured (stretch)}}}
+
+test figures-8.3 {of equal figures the first corner of the limits file is shown} -body {
+    set text [figures::summary tests/cases/figures_summary_equal.csv]
+    lmap row {delay swing stress} {
+        set cells [figures::line $text 1 $row]
+        list {*}[lrange $cells 3 4] {*}[lrange $cells 7 8]
+    }
+} -result {{50.00 {ss -20} 50.00 {ss -20}} {100.0 {ss -20} 100.0 {ss -20}} {1.100 {ss -20} 1.100 {ss -20}}}
+
+test figures-8.4 {a row with a single corner shows its figure as least and greatest} -body {
+    figures::summary_lines tests/cases/figures_summary_rising.csv {yield area}
+} -result {{yield {Functional yield, VDD 0.3 V} 0.95 0.975 {ss -20} {none (ss -20)} {} 0.975 {ss -20} {} met}\
+    {area {Layout area without the load} {} 2600 layout {none (layout)} 20000 2600 layout um2 {met (stretch)}}}
+
+test figures-8.5 {a row without a tt 27 figure names the corners of its figures} -body {
+    lindex [figures::summary_lines tests/cases/figures_summary_falling.csv {stress}] 0 5
+} -result {none (ss -20, ff 85)}
+
+test figures-8.6 {a row without figures shows none in each figure column} -body {
+    figures::summary_lines tests/cases/figures_summary_rising.csv {leakage}
+} -result {{leakage {Supply current with the clock stopped} {} none {} none 50 none {} nA {not measured (stretch)}}}
+
+test figures-8.7 {markup in a parameter is escaped} -body {
+    lindex [figures::summary_lines tests/cases/figures_summary_rising.csv {stress}] 0 1
+} -result {Largest \|VGS\| or \|VGD\|, VDD 0.6 V}
+
+test figures-8.8 {one line per row in the order of the limits file, then the configuration's} -body {
+    lassign [figures::from_root_summary signoff/driver.toml doc/runs/rc.csv -run "test run"] \
+        code text err
+    list $code [lmap cells [figures::cells $text 1] {lindex $cells 0}]
+} -result {0 {delay boost_gain energy swing yield stress area leakage slew gate_high gate_low\
+    plain_delay vdd_min input_cap junction_bias junction_bias_low clock_min}}
+
+test figures-8.9 {the first line names the command and the run, and a sentence opens the table} -body {
+    set lines [split [figures::summary tests/cases/figures_summary_rising.csv] \n]
+    list [lindex $lines 0] [string match "Every row of the specification *from the test run,*tt 27.*" \
+        [lindex $lines 2]]
+} -result {{.. Generated by doc/figures.tcl -summary from the values of the test run. Do not edit by hand.} 1}
+
+test figures-8.10 {the typical figure is taken at tt 27, not at another tt or 27 corner} -body {
+    lassign [figures::generate -summary -run "test run" \
+        -limits [figures::path tests/cases/figures_summary_typical.toml] \
+        [figures::path tests/cases/figures_summary_typical.csv]] code text err
+    list $code [lindex [figures::line $text 1 delay] 5]
+} -result {0 30.00}
+
+# ----------------------------------------------------------------------------
+# Summary status at the limits
+# ----------------------------------------------------------------------------
+
+test figures-9.1 {rows just past a max or a min limit are missed} -body {
+    figures::summary_statuses tests/cases/figures_summary_past.csv {delay swing bias yield stress area}
+} -result {missed missed missed missed missed {missed (stretch)}}
+
+test figures-9.2 {a row just below the lower of two limits is missed} -body {
+    figures::summary_statuses tests/cases/figures_summary_past_low.csv {bias}
+} -result {missed}
+
+test figures-9.3 {rows just inside their limits are met} -body {
+    figures::summary_statuses tests/cases/figures_summary_inside.csv {delay swing bias yield stress area}
+} -result {met met met met met {met (stretch)}}
+
+# ----------------------------------------------------------------------------
+# Summary of missing and garbled input
+# ----------------------------------------------------------------------------
+
+test figures-10.1 {a missing values file is an error} -body {
+    figures::failure tests/cases/figures_none.csv -summary
+} -result {1 0 {tests/cases/figures_none.csv: cannot be read, no such file or directory}}
+
+test figures-10.2 {a value that is not a number is an error} -body {
+    lassign [figures::generate -summary -run "test run" \
+        -limits [figures::path $figures::summary_limits] \
+        [figures::path tests/cases/figures_bad_number.csv]] code out err
+    list $code [string length $out] [string map [list $figures::root/ ""] [string trim $err]]
+} -result {1 0 {tests/cases/figures_bad_number.csv:4: value '9.86.2' of row delay is not a number}}
+
+test figures-10.3 {a line with a field too few is an error} -body {
+    lassign [figures::generate -summary -run "test run" \
+        -limits [figures::path $figures::summary_limits] \
+        [figures::path tests/cases/figures_bad_fields.csv]] code out err
+    list $code [string length $out] [string map [list $figures::root/ ""] [string trim $err]]
+} -result {1 0 {tests/cases/figures_bad_fields.csv:3: has 4 fields, the header has 5}}
+
+test figures-10.4 {a limits file without a tt 27 corner is an error} -body {
+    lassign [figures::generate -summary -run "test run" \
+        -limits [figures::path tests/cases/figures_summary_no_typical.toml] \
+        [figures::path tests/cases/figures_summary_no_typical.csv]] code out err
+    list $code [string length $out] [string map [list $figures::root/ ""] [string trim $err]]
+} -result {1 0 {tests/cases/figures_summary_no_typical.toml: has no corner at tt and 27 C for the typical figure}}
+
+test figures-10.5 {-summary with -first is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv -summary \
+        -first [figures::path tests/cases/figures_worst_last.csv] -first-run "first run"
+} -match glob -result {1 0 {figures.tcl: -summary takes no -first, usage: *}}
+
+test figures-10.6 {-summary with -against is an error} -body {
+    figures::failure tests/cases/figures_just_over.csv -summary \
+        -against [figures::path tests/cases/figures_worst_last.csv] -against-run "run before"
+} -match glob -result {1 0 {figures.tcl: -summary takes no -against, usage: *}}
+
+# ----------------------------------------------------------------------------
+# Committed summary
+# ----------------------------------------------------------------------------
+
+# The run is named in the committed file's first line.
+test figures-11.1 {doc/tables/summary.rst is what the script writes from doc/runs/rc.csv} -body {
+    set committed [figures::read_file [figures::path doc/tables/summary.rst]]
+    regexp {^\.\. Generated by doc/figures\.tcl -summary from the values of the (.*)\. Do not edit by hand\.\n} \
+        $committed -> run
+    lassign [figures::from_root_summary signoff/driver.toml doc/runs/rc.csv -run $run] code text err
+    list $code [string equal $text $committed]
+} -result {0 1}
+
 cleanupTests
