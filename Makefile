@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := zd_driver zd_driver_40p
 ZARIN    := bin/zarin $(wildcard lib/zarin/*.tcl)
 
-.PHONY: all netlist layout char size agreement sized-check signoff test clean
+.PHONY: all netlist layout views char size agreement sized-check signoff test clean
 
-all: netlist layout
+all: netlist layout views
 
 # ----------------------------------------------------------------------------
 # Schematic, symbol and datasheet, and the schematic netlist
@@ -38,6 +38,22 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: design/%.params layout/zd_driver.tcl $(ZARIN)
 	bin/zarin layout driver -params $< -o build
+
+# ----------------------------------------------------------------------------
+# Hand-over views and the LEF pins
+# ----------------------------------------------------------------------------
+# The Verilog takes its corner delays from the committed table, so a clean
+# clone rebuilds it without a sign-off run.
+views: build/views/zd_driver.v
+
+build/views/zd_driver.v: design/zd_driver.params design/zd_driver.delays signoff/driver.limits.toml $(ZARIN)
+	bin/zarin views driver -params design/zd_driver.params -delays design/zd_driver.delays -o build/views
+
+.PHONY: lef-check
+lef-check: layout
+	@status=0; for cell in $(CELLS); do \
+	  klayout -b -r layout/lef_pins.py -rd lef=build/lef/$$cell.lef -rd gds=build/gds/$$cell.gds || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Device tables
@@ -87,6 +103,11 @@ sized-check:
 # ----------------------------------------------------------------------------
 signoff: all build/zd_driver.params
 	signoff run signoff/driver.toml
+
+# After make signoff: the committed delay table against the run just made.
+.PHONY: delays-check
+delays-check:
+	bin/zarin views driver -check build/signoff/driver -delays design/zd_driver.delays
 
 test: netlist char
 	tclsh tests/all.tcl
