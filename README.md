@@ -4,10 +4,12 @@ zarin-drive sizes, draws and signs off bootstrapped drivers that clock large cap
 
 ## 1. Set-up
 
-The machine needs ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The commands are:
+The machine needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command installed on the machine, with sky130A under `$PDK_ROOT`. The commands are:
 
 ```
 make signoff    # schematic, netlist and layout of design/*.params from source, then signoff run signoff/driver.toml
+make delays-check  # after make signoff: design/zd_driver.delays against the delays of that run, within 2 %
+make lef-check  # pins of both LEFs: one layer each, at the cell edge, clear of the MIM plates, plates under met5 OBS
 make test       # device tables, then the project's tests
 make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
 make agreement  # zarin agreement, the sized drivers against ngspice at four corners, build/agreement.txt
@@ -15,7 +17,7 @@ make sized-check  # the tool's sizing as the schematic of a copy, signoff sim of
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check`, `bin/zarin bench driver` and `bin/zarin layout driver`, and `bin/zarin help` gives their usage. The two that generate the views of a params file are:
+The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check`, `bin/zarin bench driver`, `bin/zarin layout driver` and `bin/zarin views driver`, and `bin/zarin help` gives their usage. The two that generate the views of a params file are:
 
 ```
 bin/zarin bench driver -params design/zd_driver.params    # build/bench: schematic, symbol, CACE datasheet (format 5.2), plain inverter of the ratio bench
@@ -23,6 +25,15 @@ bin/zarin layout driver -params design/zd_driver.params   # build/gds/zd_driver.
 ```
 
 Both take every size from the params file, with each finger on the 5 nm grid, and name the cell after the file (`-cell` names it otherwise). `make netlist` and `make layout` run them for both params files in `design/`. After a change of the model, `make size` writes a new `build/zd_driver.params`, and the sign-off run fails its `rebuilt` check until that file is copied to `design/` and the generated views that signoff compares (`xschem/`, `views/`, `benches/plain.inc`, `benches/wells.inc`) are copied from `build/`.
+
+The behavioural Verilog, `views/zd_driver.v`, takes its IN to OUT delays from `design/zd_driver.delays`, a committed table of the fall and rise delays of the tran bench at the nine corners of the delay row. The table is written from the report of a sign-off run whose verdict is PASS or OPEN, and `make views` builds the Verilog from it and the params file, so a clean clone rebuilds the Verilog without a sign-off run:
+
+```
+bin/zarin views driver -delays-from build/signoff/driver -o design/zd_driver.delays
+bin/zarin views driver -params design/zd_driver.params -delays design/zd_driver.delays -o build/views
+```
+
+The model gives min:typ:max over the corners, with typ at tt 27 C, or the delays of one corner where `ZD_DRIVER_<CORNER>` is defined (`+define+ZD_DRIVER_SS_M20`). Icarus Verilog applies them only with `-gspecify`. `make delays-check` fails when the table and the run just made differ in their corners or by more than 2 % in a delay, and after a change that moves the delays, the table is written again from a passing run and the Verilog is copied to `views/`.
 
 On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 42 min 31 s on 24 December 2026 (commit f98c4fd). Of that, signoff gave 656 s to the benches of the sign-off run and 897 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build of both cells; the run prints no time for each of them. Its values table, agreement table and sized-check table equal, byte for byte, those of the sign-off run of commit bc1230e that the datasheet tables were written from. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
@@ -34,14 +45,14 @@ The folders follow the flow from schematic to sign-off.
 
 | path | contents |
 |---|---|
-| `design/` | params files of the signed-off driver and of the second, 40 pF cell, written by `zarin size driver` |
+| `design/` | params files of the signed-off driver and of the second, 40 pF cell, written by `zarin size driver`, and the corner delays of the driver, written by `zarin views driver` |
 | `xschem/` | schematic and symbol of `zd_driver`, written by `zarin bench driver` |
-| `views/` | LEF and CACE datasheet of `zd_driver`, written by the generators |
-| `layout/` | Magic Tcl layout generator |
+| `views/` | LEF, CACE datasheet and behavioural Verilog of `zd_driver`, written by the generators |
+| `layout/` | Magic Tcl layout generator and the KLayout check of the LEF pins |
 | `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, the drawn well sizes that the layout generator writes and the plain inverter that `zarin bench driver` writes |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
 | `doc/` | datasheet, design review, and the generators of the datasheet tables |
 | `doc/tables/`, `doc/runs/` | tables written by `make tables` from a sign-off run, and the values that they read |
-| `bin/zarin`, `lib/zarin/` | the sizing tool and its Tcl package (units, kit, ngspice, char, size, agreement, bench, layout) |
+| `bin/zarin`, `lib/zarin/` | the sizing tool and its Tcl package (units, kit, ngspice, char, size, agreement, bench, layout, views) |
 | `.ci/run` | CI: installs, tests, builds and signs off |
