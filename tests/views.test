@@ -182,6 +182,12 @@ test views-1.7 {the table needs a file to be written to} -body {
 } -result {1 {zarin views: -delays-from needs -o, the table to write
 usage: zarin views driver -params FILE -delays FILE [-cell NAME] [-o FOLDER] | -delays-from FOLDER -o FILE | -check FOLDER -delays FILE [-limits FILE]}}
 
+test views-1.8 {an option of another step is refused} -body {
+    lindex [viewstest::zarin views driver -check [viewstest::report] -delays [viewstest::case views_equal.delays] \
+        -o [file join $viewstest::scratch out]] 1
+} -result {zarin views: -o is not used with -check
+usage: zarin views driver -params FILE -delays FILE [-cell NAME] [-o FOLDER] | -delays-from FOLDER -o FILE | -check FOLDER -delays FILE [-limits FILE]}
+
 # ----------------------------------------------------------------------------
 # Verilog
 # ----------------------------------------------------------------------------

@@ -34,6 +34,7 @@ proc zarin::views::command {args} {
     }
 
     if {${-delays-from} ne ""} {
+        unused $options -delays-from {-params -delays -cell}
         if {${-o} eq ""} {
             zarin::usage_fail "-delays-from needs -o, the table to write"
         }
@@ -44,6 +45,7 @@ proc zarin::views::command {args} {
     }
 
     if {${-check} ne ""} {
+        unused $options -check {-params -cell -o}
         if {${-delays} eq ""} {
             zarin::usage_fail "-check needs -delays, the committed table"
         }
@@ -76,6 +78,14 @@ proc zarin::views::command {args} {
     set target [file join $folder $cell.v]
     zarin::ngspice::write_file $target [verilog $cell $ports $table $limits $sources]
     puts "Verilog written to $target"
+}
+
+proc zarin::views::unused {options step names} {
+    foreach name $names {
+        if {[dict get $options $name] ne ""} {
+            zarin::usage_fail "$name is not used with $step"
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
