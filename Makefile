@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := zd_driver zd_driver_40p
 ZARIN    := bin/zarin $(wildcard lib/zarin/*.tcl)
 
-.PHONY: all netlist layout char size agreement sized-check signoff test clean
+.PHONY: all netlist layout char size agreement sized-check cace-venv cace cace-check signoff test clean
 
 all: netlist layout
 
@@ -81,6 +81,44 @@ sized-check:
 	cd $(SIZED) && { signoff sim signoff/driver.toml tran ratio mc stress hold --schematic \
 	  -j $(SIZED_JOBS) --out build/signoff/driver; test $$? -le 1; }
 	bin/zarin sized-check -values $(SIZED)/build/signoff/driver/spec/values.csv -o $(SIZED)/table.txt
+
+# ----------------------------------------------------------------------------
+# CACE
+# ----------------------------------------------------------------------------
+# CACE runs the committed datasheet on its own netlist of xschem/zd_driver.sch,
+# the delay and energy rows at their corners, one ngspice process at a time.
+# It exits 2 when a row fails and 1 when a run fails, and both fail here.
+VENV         := build/venv
+CACE_VERSION := 2.13.0
+CACE_RUN     := build/cace
+CACE_ROWS    := delay energy
+
+cace-venv: $(VENV)/bin/cace
+
+$(VENV)/bin/cace:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check cace==$(CACE_VERSION)
+	test "$$($(VENV)/bin/cace --version)" = "cace $(CACE_VERSION)"
+
+cace: $(VENV)/bin/cace
+	rm -rf $(CACE_RUN)
+	@mkdir -p $(CACE_RUN) $(HOME)/.xschem
+	$(VENV)/bin/cace views/zd_driver.yaml -s schematic -p $(CACE_ROWS) -j 1 \
+	  --parallel-parameters 1 --sequential --no-progress-bar --no-plot --run-path $(CACE_RUN)/runs
+	cp $(CACE_RUN)/runs/RUN_*/summary.md $(CACE_RUN)/summary.md
+	for row in $(CACE_ROWS); do \
+	  cp $(CACE_RUN)/runs/RUN_*/parameters/$$row/simulation_summary.csv $(CACE_RUN)/$$row.csv || exit 1; \
+	done
+
+# The tran bench on the schematic netlist at the same corner. signoff sim
+# exits 1 on a missed row, which is left to the comparison, and 2 when it
+# cannot run, which fails here.
+cace-check: netlist
+	{ signoff sim signoff/driver.toml tran --schematic --corner tt_27 -j 1 \
+	  --out $(CACE_RUN)/tran; test $$? -le 1; }
+	bin/zarin cace-check -cace $(CACE_RUN) -values $(CACE_RUN)/tran/spec/values.csv \
+	  -corner tt_27 -o $(CACE_RUN)/check.txt
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

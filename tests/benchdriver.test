@@ -150,11 +150,11 @@ test benchdriver-1.1 {two runs on the committed params give the same four files,
     set first [benchtest::contents $folder]
     benchtest::zarin bench driver -o $folder -params [file join $benchtest::root design zd_driver.params]
     list [dict keys $first] [expr {$first eq [benchtest::contents $folder]}]
-} -result {{zd_driver.plain.inc zd_driver.sch zd_driver.sym zd_driver.yaml} 1}
+} -result {{zd_driver.plain.inc zd_driver.sch zd_driver.sym zd_driver.tran.sch zd_driver.yaml} 1}
 
 test benchdriver-1.2 {every file opens with the note, after the version line in xschem files} -body {
     lassign [benchtest::bench note -params [file join $benchtest::root design zd_driver.params]] folder
-    lmap name {zd_driver.sch zd_driver.sym zd_driver.yaml zd_driver.plain.inc} {
+    lmap name {zd_driver.sch zd_driver.sym zd_driver.yaml zd_driver.plain.inc zd_driver.tran.sch} {
         set lines [split [benchtest::read [file join $folder $name]] \n]
         set at [expr {[string match *.sch $name] || [string match *.sym $name] ? 1 : 0}]
         list [string match {v {xschem version=*}} [lindex $lines 0]] [lindex $lines $at]
@@ -162,14 +162,15 @@ test benchdriver-1.2 {every file opens with the note, after the version line in 
 } -result {{1 {# zd_driver.sch -- written by zarin bench driver from design/zd_driver.params}}\
     {1 {# zd_driver.sym -- written by zarin bench driver from design/zd_driver.params}}\
     {0 {# zd_driver.yaml -- written by zarin bench driver from design/zd_driver.params and signoff/driver.limits.toml}}\
-    {0 {* zd_driver.plain.inc -- written by zarin bench driver from design/zd_driver.params}}}
+    {0 {* zd_driver.plain.inc -- written by zarin bench driver from design/zd_driver.params}}\
+    {1 {# zd_driver.tran.sch -- written by zarin bench driver from benches/tran.spice and benches/cycle.inc}}}
 
 test benchdriver-1.3 {the cell is named after the params file unless -cell is given} -body {
     lassign [benchtest::bench named -params [file join $benchtest::root design zd_driver_40p.params]] folder
     set named [lsort [glob -tails -directory $folder *]]
     lassign [benchtest::bench given -params [file join $benchtest::root design zd_driver_40p.params] -cell zd_wide] folder
     list $named [lsort [glob -tails -directory $folder *]]
-} -result {{zd_driver_40p.plain.inc zd_driver_40p.sch zd_driver_40p.sym zd_driver_40p.yaml} {zd_wide.plain.inc zd_wide.sch zd_wide.sym zd_wide.yaml}}
+} -result {{zd_driver_40p.plain.inc zd_driver_40p.sch zd_driver_40p.sym zd_driver_40p.tran.sch zd_driver_40p.yaml} {zd_wide.plain.inc zd_wide.sch zd_wide.sym zd_wide.tran.sch zd_wide.yaml}}
 
 # ----------------------------------------------------------------------------
 # Refused params
@@ -261,8 +262,10 @@ test benchdriver-4.3 {every row of the limits file is a parameter with its limit
         lassign [split [dict get $spec figure] .] bench result
         if {[dict get $spec size]} {
             set tool "magic_area"
+        } elseif {$bench eq "tran"} {
+            set tool "template: tran.sch"
         } else {
-            set tool "template: benches/$bench.spice"
+            set tool "template: $bench.spice"
         }
         if {[string first $tool $block] < 0} {
             lappend missing "$name without $tool"
@@ -288,6 +291,174 @@ test benchdriver-4.4 {the yield row is judged on the mean of its samples} -body 
 test benchdriver-4.5 {numbers in exponent form carry a point, as YAML 1.1 reads floats} -body {
     lmap value {1e-11 5e-7 160000.0 0.95 -20 1.6e5} {zarin::bench::number $value}
 } -result {1.0e-11 5.0e-07 160000 0.95 -20 160000}
+
+# ----------------------------------------------------------------------------
+# CACE template of the tran bench
+# ----------------------------------------------------------------------------
+
+# The template with CACE's conditions put in, beside a primitive copy of the
+# cell's symbol, netlisted by xschem in batch as CACE does.
+proc benchtest::template_netlist {folder cell} {
+    global env
+    file mkdir [file join $env(HOME) .xschem]
+    set values [dict create PDK_ROOT $env(PDK_ROOT) PDK sky130A corner tt DUT_path /dut.spice \
+        temperature 27 vdd 0.4 cload 1e-11 fclk 160000 simpath . filename tran N 0]
+    set text [read [file join $folder $cell.tran.sch]]
+    dict for {name value} $values {
+        set text [string map [list "CACE\\{$name\\}" $value] $text]
+    }
+    set run [file join $folder run]
+    file mkdir $run
+    set channel [open [file join $run tran.sch] w]
+    puts -nonewline $channel $text
+    close $channel
+    set channel [open [file join $run $cell.sym] w]
+    puts -nonewline $channel [string map {type=subcircuit type=primitive} [read [file join $folder $cell.sym]]]
+    close $channel
+    # xschem finds the symbol in the folder that it runs in, as under CACE
+    set here [pwd]
+    cd $run
+    set status [catch {exec xschem -n -s -q -x -r --rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
+        -o $run -N tran.spice [file join $run tran.sch] 2>@1} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    return [read [file join $run tran.spice]]
+}
+
+# lines of a deck without comments and blanks, cycle.inc read in, trimmed
+proc benchtest::deck_lines {path} {
+    set lines {}
+    foreach line [split [read $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\.include\s+(\S+)$} $line -> name]} {
+            lappend lines {*}[deck_lines [file join [file dirname $path] $name]]
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc benchtest::refused_deck {name} {
+    variable root
+    if {[catch {zarin::bench::tran_bench [case $name]} message options]} {
+        return [string map [list $root/ ""] $message]
+    }
+    return ok
+}
+
+test benchdriver-5.1 {the template draws the tran bench's sources, load and cell, as xschem netlists them} -body {
+    lassign [benchtest::bench template -params [file join $benchtest::root design zd_driver.params]] folder
+    set text [benchtest::template_netlist $folder zd_driver]
+    set drawn [lmap line [regexp -all -inline -line {^[vcx]\S*\s.*$} $text] {regsub -all {\s+} $line " "}]
+    set expected {}
+    foreach line [benchtest::deck_lines [file join $benchtest::root benches tran.spice]] {
+        if {$line eq ".control"} {
+            break
+        }
+        if {[regexp {^[vcx]} $line]} {
+            set line [regsub -all {\s+} $line " "]
+            lappend expected [expr {[string match c* $line] ? "$line m=1" : $line}]
+        }
+    }
+    list [expr {[lsort $drawn] eq [lsort $expected]}] [llength $drawn] [lsearch -inline $drawn x*]
+} -result {1 4 {xdut in out vdd 0 zd_driver}}
+
+test benchdriver-5.2 {the template's control lines are the tran bench's with cycle.inc read in, then the data line} -body {
+    set text [benchtest::template_netlist [file join $benchtest::scratch template] zd_driver]
+    regexp {\n\.control\n(.*?)\n\.endc\n} $text -> control
+    set found [lmap line [split $control \n] {string trim $line}]
+    set deck [benchtest::deck_lines [file join $benchtest::root benches tran.spice]]
+    set expected [lrange $deck [expr {[lsearch -exact $deck .control] + 1}] [expr {[lsearch -exact $deck .endc] - 1}]]
+    set figures [lmap line $expected {
+        if {![regexp {^echo "(\w+) = } $line -> figure]} continue
+        set figure
+    }]
+    list [expr {[lrange $found 0 end-1] eq $expected}] [lindex $found end] \
+        [expr {[lindex $found end] eq "echo [join [lmap figure $figures {string cat {$&} $figure}]] > ./tran_0.data"}]
+} -match glob -result {1 {echo $&fall_ns $&rise_ns $&delay_ns * > ./tran_0.data} 1}
+
+test benchdriver-5.3 {the template sets the models, netlist, temperature and supply from CACE's conditions} -body {
+    set text [benchtest::template_netlist [file join $benchtest::scratch template] zd_driver]
+    list [regexp -all -line {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$} $text] \
+        [regexp -all -line {^\.include /dut\.spice$} $text] [regexp -all -line {^\.temp 27$} $text] \
+        [regexp -all -line {^\.param vdd=0\.4 cload=1e-11 fclk=160000$} $text] \
+        [regexp -all {CACE} [regsub -all -line {^\*.*$} $text ""]]
+} -result {1 1 1 1 0}
+
+test benchdriver-5.4 {each tran row of the datasheet reads its own column of the template's data line} -body {
+    set folder [file join $benchtest::scratch template]
+    set sheet [benchtest::read [file join $folder zd_driver.yaml]]
+    set template [benchtest::read [file join $folder zd_driver.tran.sch]]
+    regexp {\necho ((?:\$&\w+ ?)+) > } $template -> columns
+    set columns [regsub -all {\$&} $columns ""]
+    set limits [zarin::limits::read_limits [file join $benchtest::root signoff driver.limits.toml]]
+    set wrong {}
+    set rows 0
+    dict for {name spec} [dict get $limits rows] {
+        lassign [split [dict get $spec figure] .] bench result
+        if {$bench ne "tran"} {
+            continue
+        }
+        incr rows
+        regexp "\n  $name:\n(.*?)(\n\n|$)" $sheet -> block
+        if {![regexp {variables: \[([^\]]*)\]} $block -> variables]} {
+            lappend wrong "$name has no variables"
+            continue
+        }
+        set variables [split [string map {" " ""} $variables] ,]
+        set expected [lmap column $columns {expr {$column eq $result ? $result : "null"}}]
+        if {$variables ne $expected} {
+            lappend wrong "$name reads $variables"
+        }
+    }
+    list $rows $wrong
+} -result {7 {}}
+
+test benchdriver-5.5 {a tran deck without .endc is refused} -body {
+    benchtest::refused_deck cace_tran_no_endc.spice
+} -result {tests/cases/cace_tran_no_endc.spice has no .control section closed by .endc}
+
+test benchdriver-5.6 {a tran deck with an element the template cannot draw is refused} -body {
+    benchtest::refused_deck cace_tran_resistor.spice
+} -result {tests/cases/cace_tran_resistor.spice: the CACE template cannot draw 'rin  in  0 1meg'}
+
+test benchdriver-5.7 {a tran deck that prints no figure is refused} -body {
+    benchtest::refused_deck cace_tran_no_figures.spice
+} -result {tests/cases/cace_tran_no_figures.spice prints no figure as echo "name = $&name"}
+
+test benchdriver-5.8 {a tran deck with two instances of the cell is refused} -body {
+    benchtest::refused_deck cace_tran_two_cells.spice
+} -result {tests/cases/cace_tran_two_cells.spice must place exactly one x instance of the cell}
+
+test benchdriver-5.9 {a missing tran deck is refused} -body {
+    benchtest::refused_deck cace_tran_none.spice
+} -result {cannot read tests/cases/cace_tran_none.spice}
+
+# ----------------------------------------------------------------------------
+# Pin order
+# ----------------------------------------------------------------------------
+
+test benchdriver-6.1 {the symbol lists its pins in the order of the subcircuit of build/xschem and of the signoff ports} -body {
+    set built [file join $benchtest::root build xschem zd_driver.spice]
+    if {![file exists $built]} {
+        error "$built is missing, make netlist writes it"
+    }
+    regexp -line {^\.subckt zd_driver (.*)$} [benchtest::read $built] -> subcircuit
+    regexp {\[\[cell\]\]\s*name\s*=\s*"zd_driver"\n(?:.*\n)*?ports\s*=\s*"([^"]*)"} \
+        [benchtest::read [file join $benchtest::root signoff driver.toml]] -> ports
+    set committed [zarin::bench::symbol_ports [benchtest::read [file join $benchtest::root xschem zd_driver.sym]]]
+    set generated [zarin::bench::symbol_ports [benchtest::read [file join $benchtest::scratch template zd_driver.sym]]]
+    list $generated [expr {$generated eq $committed}] [expr {$generated eq $subcircuit}] [expr {$generated eq $ports}]
+} -result {{IN OUT VDD VSS} 1 1 1}
+
+test benchdriver-6.2 {an instance of the symbol netlists its nets in the subcircuit's order} -body {
+    set text [benchtest::read [file join $benchtest::scratch template run tran.spice]]
+    set subcircuit [regexp -inline -line {^\.subckt zd_driver .*$} [benchtest::read [file join $benchtest::root build xschem zd_driver.spice]]]
+    list [regexp -inline -line {^xdut .*$} $text] [lrange [lindex $subcircuit 0] 2 end]
+} -result {{{xdut in out vdd 0 zd_driver}} {IN OUT VDD VSS}}
 
 file delete -force $benchtest::scratch
 cleanupTests

@@ -27,6 +27,15 @@ namespace eval zarin::bench {
     # range of VDD.
     variable supply_range {0.3 0.6}
 
+    # Pin ends of the symbol. xschem orders the subcircuit's ports after the
+    # symbol's pin boxes, so the boxes are written in the order of pins.
+    variable symbol_pins {
+        IN  {-60   0 in}
+        OUT { 60   0 out}
+        VDD {  0 -60 inout}
+        VSS {  0  60 inout}
+    }
+
     variable cace_format 5.2
     variable xschem_version {xschem version=3.4.5 file_version=1.2}
 
@@ -49,10 +58,6 @@ namespace eval zarin::bench {
         L 4 -20 -20 -20 20 {}
         L 4 -20 -20 15 0 {}
         L 4 -20 20 15 0 {}
-        B 5 -62.5 -2.5 -57.5 2.5 {name=IN dir=in}
-        B 5 57.5 -2.5 62.5 2.5 {name=OUT dir=out}
-        B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-        B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
         A 4 20 0 5 180 360 {}
         T {@symname} -35 45 0 0 0.2 0.2 {}
         T {@name} -35 -58 0 0 0.2 0.2 {}
@@ -93,19 +98,22 @@ proc zarin::bench::command {args} {
 
     # texts
     set shown [zarin::sized::shown $params]
+    set tran [tran_bench [file join $root benches tran.spice]]
     set texts [dict create \
         $cell.sch  [schematic $cell $design [note $cell.sch $shown]] \
         $cell.sym  [symbol [note $cell.sym $shown]] \
-        $cell.yaml [datasheet $cell $request $limits \
+        $cell.yaml [datasheet $cell $request $limits [dict get $tran figures] \
                         [note $cell.yaml "$shown and [zarin::sized::shown $limits_path]"]] \
-        $cell.plain.inc [plain $design [note $cell.plain.inc $shown *]]]
+        $cell.plain.inc [plain $design [note $cell.plain.inc $shown *]] \
+        $cell.tran.sch [cace_template $cell $tran \
+                        [note $cell.tran.sch "benches/tran.spice and benches/cycle.inc"]]]
 
     # Every text is complete before the first file is written, so a refusal
     # leaves the folder as it was.
     dict for {name text} $texts {
         zarin::ngspice::write_file [file join $folder $name] $text
     }
-    puts "$cell.sch, $cell.sym, $cell.yaml and $cell.plain.inc written to $folder"
+    puts "$cell.sch, $cell.sym, $cell.yaml, $cell.plain.inc and $cell.tran.sch written to $folder"
 }
 
 # The first lines of every file, as comments that xschem, YAML and SPICE skip.
@@ -255,12 +263,183 @@ proc zarin::bench::wire {x1 y1 x2 y2 rotation flip net counter} {
 
 proc zarin::bench::symbol {note} {
     variable symbol
+    variable pins
+    variable symbol_pins
     variable xschem_version
+    if {[dict keys $symbol_pins] ne [dict keys $pins]} {
+        error "symbol pins [dict keys $symbol_pins] differ from the cell's pins [dict keys $pins]"
+    }
+
+    # pin boxes after the drawing's lines, before its arc and texts
     set lines [list "v {$xschem_version}" {*}$note "G {}"]
     foreach line [split [string trim $symbol] \n] {
-        lappend lines [string trim $line]
+        set line [string trim $line]
+        if {[string match "A *" $line]} {
+            dict for {pin end} $symbol_pins {
+                lassign $end x y direction
+                lappend lines [format "B 5 %s %s %s %s {name=%s dir=%s}" [expr {$x - 2.5}] [expr {$y - 2.5}] \
+                    [expr {$x + 2.5}] [expr {$y + 2.5}] $pin $direction]
+            }
+        }
+        lappend lines $line
     }
     return [join $lines \n]\n
+}
+
+# The ports of the symbol in the order of its pin boxes, which xschem follows
+# in the subcircuit line and in the pin list of every instance.
+proc zarin::bench::symbol_ports {text} {
+    set ports {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{.*\mname=(\S+)} $line -> name]} {
+            lappend ports $name
+        }
+    }
+    return $ports
+}
+
+# ----------------------------------------------------------------------------
+# CACE template of the tran bench
+# ----------------------------------------------------------------------------
+# CACE 2.13 substitutes its conditions in an xschem testbench only, so the tran
+# bench is drawn as one: its sources and load as symbols and its measures as a
+# code block, both taken from benches/tran.spice with cycle.inc read in.
+
+# The tran deck split into its elements, its dot lines, its control lines and
+# the figures that it prints.
+proc zarin::bench::tran_bench {path} {
+    set folder [file dirname $path]
+    set shown [zarin::sized::shown $path]
+    set lines [lrange [split [zarin::ngspice::read_file $path] \n] 1 end]
+
+    set elements {}
+    set dots {}
+    set control {}
+    set figures {}
+    set part netlist
+    while {[llength $lines]} {
+        set lines [lassign $lines line]
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+
+        # fragments read in where they stand
+        if {[regexp -nocase {^\.include\s+(\S+)$} $text -> name]} {
+            set fragment [split [zarin::ngspice::read_file [file join $folder $name]] \n]
+            set lines [list {*}$fragment {*}$lines]
+            continue
+        }
+
+        switch -regexp -- [string tolower $text] {
+            {^\.control$} { set part control }
+            {^\.endc$}    { set part done }
+            {^\.end$}     { break }
+            default {
+                if {$part eq "control"} {
+                    if {[regexp {^echo "(\w+) = \$&(\w+)"$} $text -> label figure]} {
+                        if {$label ne $figure || $figure in $figures} {
+                            zarin::fail "$shown: cannot take the figure of '$text'"
+                        }
+                        lappend figures $figure
+                    }
+                    lappend control $line
+                } elseif {$part ne "netlist"} {
+                    zarin::fail "$shown: '$text' stands after .endc"
+                } elseif {[string index $text 0] eq "."} {
+                    lappend dots $text
+                } elseif {[regexp {^([vcxVCX]\S*)\s+(.*)$} $text -> name rest]} {
+                    lappend elements [element $shown $name $rest]
+                } else {
+                    zarin::fail "$shown: the CACE template cannot draw '$text'"
+                }
+            }
+        }
+    }
+    if {$part ne "done"} {
+        zarin::fail "$shown has no .control section closed by .endc"
+    }
+    if {![llength $figures]} {
+        zarin::fail "$shown prints no figure as echo \"name = \$&name\""
+    }
+    if {[llength [lsearch -all -index 1 $elements cell]] != 1} {
+        zarin::fail "$shown must place exactly one x instance of the cell"
+    }
+    return [dict create elements $elements dots $dots control $control figures $figures]
+}
+
+# one element of the deck as its name, kind, nodes and value
+proc zarin::bench::element {shown name rest} {
+    set words [regexp -all -inline {\S+} $rest]
+    switch -- [string tolower [string index $name 0]] {
+        v { set kind vsource }
+        c { set kind capa }
+        x {
+            return [list $name cell [lrange $words 0 end-1] [lindex $words end]]
+        }
+    }
+    if {[llength $words] < 3} {
+        zarin::fail "$shown: '$name $rest' gives no value"
+    }
+    return [list $name $kind [lrange $words 0 1] [join [lrange $words 2 end]]]
+}
+
+proc zarin::bench::cace_template {cell tran note} {
+    variable symbol_pins
+    variable xschem_version
+    set lines [list "v {$xschem_version}" {*}$note "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "T {$cell  tran bench for CACE} -300 -200 0 0 0.4 0.4 {}"
+
+    # cell and sources with a label on each terminal
+    set labels 0
+    set x -300
+    foreach entry [dict get $tran elements] {
+        lassign $entry name kind nodes value
+        if {$kind eq "cell"} {
+            if {[llength $nodes] != [dict size $symbol_pins]} {
+                zarin::fail "benches/tran.spice: $name has [llength $nodes] nodes, $cell has [dict size $symbol_pins] pins"
+            }
+            lappend lines "C {$cell.sym} 0 0 0 0 {name=$name}"
+            foreach node $nodes {pin_x pin_y direction} [concat {*}[dict values $symbol_pins]] {
+                lappend lines "C {lab_pin.sym} $pin_x $pin_y 0 [expr {$pin_x > 0}] {name=l[incr labels] sig_type=std_logic lab=$node}"
+            }
+            continue
+        }
+        set attributes "name=$name value=\"[xschem_text $value]\""
+        if {$kind eq "vsource"} {
+            append attributes " savecurrent=false"
+        } else {
+            append attributes " m=1"
+        }
+        lappend lines "C {$kind.sym} $x 200 0 0 {$attributes}"
+        lassign $nodes top bottom
+        lappend lines "C {lab_pin.sym} $x 170 0 0 {name=l[incr labels] sig_type=std_logic lab=$top}" \
+            "C {lab_pin.sym} $x 230 0 0 {name=l[incr labels] sig_type=std_logic lab=$bottom}"
+        incr x 150
+    }
+
+    # models, conditions and the bench's own lines
+    set code [list \
+        "* The kit's ss and ff sections take the typical MIM capacitance, where signoff" \
+        "* pairs ss with the low and ff with the high one." \
+        ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}" \
+        ".include CACE{DUT_path}" \
+        ".temp CACE{temperature}" \
+        ".option klu" \
+        ".param vdd=CACE{vdd} cload=CACE{cload} fclk=CACE{fclk}" \
+        {*}[dict get $tran dots] \
+        ".control" {*}[dict get $tran control]]
+    lappend code "echo [join [lmap figure [dict get $tran figures] {string cat \$& $figure}]]\
+        > CACE{simpath}/CACE{filename}_CACE{N}.data" ".endc"
+    lappend lines "C {code_shown.sym} -300 320 0 0 {name=bench only_toplevel=false value=\"[xschem_text [join $code \n]]\"}"
+    return [join $lines \n]\n
+}
+
+# Text inside a quoted xschem attribute. xschem takes one backslash off as it
+# reads the file and another as it reads the quoted value, so a quote or a
+# backslash needs two, and a brace one.
+proc zarin::bench::xschem_text {text} {
+    return [string map [list \\ \\\\\\\\ \" \\\\\" \{ \\\{ \} \\\}] $text]
 }
 
 # ----------------------------------------------------------------------------
@@ -268,10 +447,11 @@ proc zarin::bench::symbol {note} {
 # ----------------------------------------------------------------------------
 # Written in the YAML datasheet format 5.2 of CACE 2.x. Each row of the
 # limits file is a parameter named after the row, whose result is named after
-# the row's figure. The benches are the project's own and are not yet CACE
-# templates.
+# the row's figure. Rows of the tran bench run its CACE template. The other
+# rows name their signoff deck, which CACE 2.13 refuses, because it
+# substitutes its conditions in xschem templates only.
 
-proc zarin::bench::datasheet {cell request limits note} {
+proc zarin::bench::datasheet {cell request limits figures note} {
     variable cace_format
     variable pins
     variable supply_range
@@ -289,8 +469,10 @@ proc zarin::bench::datasheet {cell request limits note} {
     # paths from views/, where the datasheet is kept
     lappend lines ""
     lappend lines "paths:"
+    # No documentation path is given, because CACE writes its own documents
+    # there after a passing run.
     foreach {key path} {root .. schematic xschem layout build/gds netlist build/cace/netlist
-            documentation doc} {
+            templates benches} {
         lappend lines [format "  %-16s%s" $key: $path]
     }
 
@@ -334,7 +516,7 @@ proc zarin::bench::datasheet {cell request limits note} {
     lappend lines "parameters:"
     set blocks {}
     dict for {name spec} [dict get $limits rows] {
-        lappend blocks [join [parameter $limits $name $spec] \n]
+        lappend blocks [join [parameter $limits $name $spec $figures] \n]
     }
     lappend lines [join $blocks \n\n]
     return [join $lines \n]\n
@@ -349,7 +531,7 @@ proc zarin::bench::supply {limits} {
     return [lindex $supplies 0]
 }
 
-proc zarin::bench::parameter {limits name spec} {
+proc zarin::bench::parameter {limits name spec figures} {
     set root $zarin::size::root
     set path [dict get $limits path]
     set figure [zarin::limits::lookup $spec figure]
@@ -371,11 +553,15 @@ proc zarin::bench::parameter {limits name spec} {
         zarin::fail "$path: row $name is measured by $bench, which has no bench benches/$bench.spice"
     }
 
-    set lines [list "  $name:" "    description: [text $about]" "    display: [text $name]"]
-    lappend lines "    spec:" "      $result:"
+    # CACE takes a result's unit as the scale of a figure in SI units, where
+    # the benches print in the unit of the figure's name (delay_ns in ns), so
+    # the unit is shown in the display name only and limits compare as printed.
+    set display $name
     if {[dict get $spec unit] ne ""} {
-        lappend lines "        unit: [text [dict get $spec unit]]"
+        append display " ([dict get $spec unit])"
     }
+    set lines [list "  $name:" "    description: [text $about]" "    display: [text $display]"]
+    lappend lines "    spec:" "      $result:"
 
     # limits
     set statistic [dict get $spec statistic]
@@ -415,11 +601,23 @@ proc zarin::bench::parameter {limits name spec} {
         lappend lines "      magic_area"
         return $lines
     }
-    lappend lines "      ngspice:" "        template: benches/$bench.spice"
-    if {$statistic ne ""} {
-        lappend lines "        collate: iterations"
+    # The template writes every figure of the tran bench, one column each,
+    # and a row reads its own column.
+    if {$bench eq "tran"} {
+        set column [lsearch -exact $figures $result]
+        if {$column < 0} {
+            zarin::fail "$path: row $name has figure $figure, which benches/tran.spice does not print"
+        }
+        set columns [lrepeat [llength $figures] null]
+        lappend lines "      ngspice:" "        template: tran.sch" \
+            "        variables: \[[join [lreplace $columns $column $column $result] {, }]\]"
+    } else {
+        lappend lines "      ngspice:" "        template: $bench.spice"
+        if {$statistic ne ""} {
+            lappend lines "        collate: iterations"
+        }
+        lappend lines "        variables: \[$result\]"
     }
-    lappend lines "        variables: \[$result\]"
 
     # conditions
     lappend lines {*}[conditions $limits $name $spec]

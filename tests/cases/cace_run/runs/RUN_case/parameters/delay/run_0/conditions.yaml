@@ -1,0 +1,11 @@
+DUT_path: /project/build/cace/netlist/schematic/zd_driver.spice
+N: 0
+PDK: sky130A
+PDK_ROOT: /opt/pdk
+cload: 1e-11
+corner: ss
+fclk: '160000'
+filename: tran
+simpath: /project/build/cace/runs/RUN_case/parameters/delay/run_0
+temperature: '27'
+vdd: '0.4'

@@ -1,0 +1,12 @@
+* tran bench with a resistor on IN
+vdd  vdd 0 {vdd}
+vin  in  0 pulse(0 {vdd} 0.5u 5n 5n 3u 6.25u)
+rin  in  0 1meg
+cl   out 0 {cload}
+xdut in out vdd 0 zd_driver
+.control
+tran 1n 40u uic
+meas tran delay_ns find v(out) at=10u
+echo "delay_ns = $&delay_ns"
+.endc
+.end
