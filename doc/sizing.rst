@@ -26,7 +26,8 @@ command                                                                result
 ``zarin agreement [-j N] [-o FILE]``                                   five cases at four corners against ngspice, ``build/agreement.txt``
 ``zarin netlist driver [-params FILE] [-o FILE]``                      the sized driver as a SPICE subcircuit of kit devices
 ``zarin sized-check -values CSV [-o FILE]``                            the binding rows of a ``signoff sim`` run of that subcircuit
-``zarin bench driver [-params FILE] [-o FOLDER]``                      xschem schematic and symbol, CACE datasheet, ``build/bench``
+``zarin bench driver [-params FILE] [-o FOLDER]``                      schematic, symbol, CACE datasheet and tran template
+``zarin cace-check [-cace FOLDER] [-values CSV] [-o FILE]``            CACE's delay and energy against the tran bench, tt 27 C
 ``zarin layout driver [-params FILE] [-o FOLDER]``                     Magic layout, GDS, LEF and well sizes under ``build``
 =====================================================================  ==========================================================
 

@@ -12,17 +12,20 @@ make test       # device tables, then the project's tests
 make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
 make agreement  # zarin agreement, the sized drivers against ngspice at four corners, build/agreement.txt
 make sized-check  # the tool's sizing as the schematic of a copy, signoff sim of the binding rows, build/sized-check/table.txt
+make cace-venv  # CACE 2.13.0 from PyPI in build/venv
+make cace       # CACE runs the delay and energy rows of views/zd_driver.yaml on the schematic, build/cace/summary.md
+make cace-check # the tran bench at tt 27 C on the schematic against CACE's figures, build/cace/check.txt
 make tables RUN='sign-off run of ...'   # datasheet tables from the last sign-off run
 ```
 
-The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check`, `bin/zarin bench driver` and `bin/zarin layout driver`, and `bin/zarin help` gives their usage. The two that generate the views of a params file are:
+The tool's commands are `bin/zarin char`, `bin/zarin size driver`, `bin/zarin agreement`, `bin/zarin netlist driver`, `bin/zarin sized-check`, `bin/zarin cace-check`, `bin/zarin bench driver` and `bin/zarin layout driver`, and `bin/zarin help` gives their usage. The two that generate the views of a params file are:
 
 ```
-bin/zarin bench driver -params design/zd_driver.params    # build/bench: schematic, symbol, CACE datasheet (format 5.2), plain inverter of the ratio bench
+bin/zarin bench driver -params design/zd_driver.params    # build/bench: schematic, symbol, CACE datasheet (format 5.2), CACE template of the tran bench, plain inverter of the ratio bench
 bin/zarin layout driver -params design/zd_driver.params   # build/gds/zd_driver.gds, build/lef/zd_driver.lef, build/gds/zd_driver.wells.inc
 ```
 
-Both take every size from the params file, with each finger on the 5 nm grid, and name the cell after the file (`-cell` names it otherwise). `make netlist` and `make layout` run them for both params files in `design/`. After a change of the model, `make size` writes a new `build/zd_driver.params`, and the sign-off run fails its `rebuilt` check until that file is copied to `design/` and the generated views that signoff compares (`xschem/`, `views/`, `benches/plain.inc`, `benches/wells.inc`) are copied from `build/`.
+Both take every size from the params file, with each finger on the 5 nm grid, and name the cell after the file (`-cell` names it otherwise). `make netlist` and `make layout` run them for both params files in `design/`. After a change of the model, `make size` writes a new `build/zd_driver.params`, and the sign-off run fails its `rebuilt` check until that file is copied to `design/` and the generated views that signoff compares (`xschem/`, `views/`, `benches/plain.inc`, `benches/tran.sch`, `benches/wells.inc`) are copied from `build/`.
 
 On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 42 min 31 s on 24 December 2026 (commit f98c4fd). Of that, signoff gave 656 s to the benches of the sign-off run and 897 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build of both cells; the run prints no time for each of them. Its values table, agreement table and sized-check table equal, byte for byte, those of the sign-off run of commit bc1230e that the datasheet tables were written from. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
@@ -38,7 +41,7 @@ The folders follow the flow from schematic to sign-off.
 | `xschem/` | schematic and symbol of `zd_driver`, written by `zarin bench driver` |
 | `views/` | LEF and CACE datasheet of `zd_driver`, written by the generators |
 | `layout/` | Magic Tcl layout generator |
-| `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, the drawn well sizes that the layout generator writes and the plain inverter that `zarin bench driver` writes |
+| `benches/` | ngspice testbenches that signoff runs over the corners, the cycle fragment that they read in, the drawn well sizes that the layout generator writes, and the plain inverter and the xschem form of the tran bench for CACE that `zarin bench driver` writes |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest suites, test cases and deliberate-fault patches |
 | `doc/` | datasheet, design review, and the generators of the datasheet tables |
