@@ -1,4 +1,7 @@
-* tran bench without the end of its control section
+* ============================================================================
+* cace_tran_no_endc.spice -- tran deck whose control section is not closed
+* ============================================================================
+
 vdd  vdd 0 {vdd}
 vin  in  0 pulse(0 {vdd} 0.5u 5n 5n 3u 6.25u)
 cl   out 0 {cload}

@@ -1,4 +1,7 @@
-* tran bench that prints no figure
+* ============================================================================
+* cace_tran_no_figures.spice -- tran deck that prints no figure
+* ============================================================================
+
 vdd  vdd 0 {vdd}
 vin  in  0 pulse(0 {vdd} 0.5u 5n 5n 3u 6.25u)
 cl   out 0 {cload}

@@ -1,4 +1,7 @@
-* tran bench with a resistor on IN
+* ============================================================================
+* cace_tran_resistor.spice -- tran deck with a resistor on IN
+* ============================================================================
+
 vdd  vdd 0 {vdd}
 vin  in  0 pulse(0 {vdd} 0.5u 5n 5n 3u 6.25u)
 rin  in  0 1meg

@@ -1,4 +1,7 @@
-* tran bench with two drivers
+* ============================================================================
+* cace_tran_two_cells.spice -- tran deck with two instances of the driver
+* ============================================================================
+
 vdd  vdd 0 {vdd}
 vin  in  0 pulse(0 {vdd} 0.5u 5n 5n 3u 6.25u)
 cl   out 0 {cload}
