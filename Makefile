@@ -175,6 +175,7 @@ tables:
 	  -against doc/runs/c-only.csv -against-run "capacitance-only run of the same sources" \
 	  > doc/tables/figures.rst
 	tclsh doc/figures.tcl -summary -run "$(RUN)" -limits $(LIMITS) doc/runs/rc.csv > doc/tables/summary.rst
+	tclsh doc/pins.tcl -run "$(RUN)" build/lef/zd_driver.lef > doc/tables/pins.rst
 	$(PRINT) $(SPEC)/tran   fall_ns rise_ns settle_cycles > doc/tables/tran.rst
 	$(PRINT) $(SPEC)/ratio  fall_ns rise_ns plain_fall_ns plain_rise_ns gain > doc/tables/ratio.rst
 	$(PRINT) $(SPEC)/leak   ileak_low_na ileak_high_na ileak_na > doc/tables/leak.rst
