@@ -684,8 +684,7 @@ proc route_VDD {} {
 
 proc route_VSS {} {
     global TRACK_Y XY
-    # The VSS rail crosses the guard ring's sides and ties them. MN's rail
-    # (T2B) does not: it reaches the cell edge by itself.
+    # The VSS rail crosses the guard ring's sides and ties them.
     foreach x [list [lindex $XY(ring) 0] [lindex $XY(ring) 2]] {
         on_track VSS VSS $x
         foreach dy {-0.2 0.2} { via1_at $x [expr {$TRACK_Y(VSS) + $dy}] }
@@ -701,6 +700,10 @@ proc route_VSS {} {
     foreach x [list $x0 $x1] { on_track VDD VDD $x }
     on_track T2B VSS $x0
     on_track T2B VDD $x1
+
+    # MN's rail joins the ring's m1 only at the cell edge, so that the two
+    # pieces of the VSS pin are one net in metal.
+    foreach dy {-0.2 0.2} { via1_at $x0 [expr {$TRACK_Y(T2B) + $dy}] }
 }
 
 # ----------------------------------------------------------------------------
