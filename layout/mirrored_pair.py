@@ -1,0 +1,160 @@
+# ============================================================================
+# mirrored_pair.py -- MIM pair reflected about the cell axis
+# ============================================================================
+
+import os
+import sys
+
+import pya
+
+# ----------------------------------------------------------------------------
+# Layers (sky130 GDS numbers)
+# ----------------------------------------------------------------------------
+
+CAPM = (89, 44)
+VIA3 = (70, 44)
+MET3 = (70, 20)
+
+
+class Undecided(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def load(path, name):
+    if not path:
+        raise Undecided("no layout named (-rd gds=PATH)")
+    if not os.path.isfile(path):
+        raise Undecided("no layout at %s" % path)
+
+    # KLayout guesses the format of what it reads, so a file that is not a
+    # GDS stream is refused by its first record before it is read.
+    with open(path, "rb") as stream:
+        head = stream.read(4)
+    if head != b"\x00\x06\x00\x02":
+        raise Undecided("%s is not a GDS stream" % path)
+
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except Exception as problem:
+        raise Undecided("cannot read %s: %s" % (path, str(problem).splitlines()[0]))
+
+    if name:
+        cell = layout.cell(name)
+        if cell is None:
+            raise Undecided("%s has no cell %s" % (path, name))
+    else:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise Undecided("%s has %d top cells, name one with -rd top=CELL" % (path, len(tops)))
+        cell = tops[0]
+    return layout, cell
+
+
+def region(layout, cell, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return pya.Region()
+    return pya.Region(cell.begin_shapes_rec(index)).merged()
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def um(value, dbu):
+    return "%.3f" % (value * dbu)
+
+
+def span(box, dbu):
+    return "(%s %s %s %s)" % tuple(um(v, dbu) for v in (box.left, box.bottom, box.right, box.top))
+
+
+# capm, the via3 inside it and the met3 plate under it. Both bottom plates
+# are IN and may be drawn as one met3 shape, so each plate is cut at the axis.
+def parts(capacitor, via3, met3, half):
+    return [("capm", capacitor),
+            ("via3", via3.inside(capacitor)),
+            ("met3", met3.interacting(capacitor) & pya.Region(half))]
+
+
+def compare(layer, reflected, right, dbu):
+    if (reflected ^ right).is_empty():
+        return None
+    if reflected.is_empty() or right.is_empty():
+        empty = "left" if reflected.is_empty() else "right"
+        return "%s differs: the %s capacitor has none" % (layer, empty)
+    a = reflected.bbox()
+    b = right.bbox()
+    offsets = " ".join("%+.3f" % ((q - p) * dbu) for p, q in
+                       ((a.left, b.left), (a.bottom, b.bottom), (a.right, b.right), (a.top, b.top)))
+    text = "%s differs: right %s against left reflected %s, edges off by %s um, %s um2 not shared" % (
+        layer, span(b, dbu), span(a, dbu), offsets,
+        "%.4f" % ((reflected ^ right).area() * dbu * dbu))
+    if reflected.count() != right.count():
+        text += ", %d shapes on the left and %d on the right" % (reflected.count(), right.count())
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    path = globals().get("gds", "")
+    name = globals().get("top", "")
+    label = name or os.path.basename(path) or "layout"
+    try:
+        layout, cell = load(path, name)
+        label = cell.name
+        dbu = layout.dbu
+        capm = region(layout, cell, CAPM)
+        capacitors = sorted(capm.each_merged(), key=lambda p: p.bbox().center().x)
+        if len(capacitors) != 2:
+            count = len(capacitors)
+            print("%s: %d MIM capacitor%s, not two" % (label, count, "" if count == 1 else "s"))
+            print("%s mirrored pair: fail, 1 finding" % label)
+            return 1
+
+        # Axis through the centre of the drawn shapes, texts aside.
+        box = pya.Box()
+        for index in layout.layer_indexes():
+            box += pya.Region(cell.begin_shapes_rec(index)).bbox()
+        twice = box.left + box.right
+        mirror = pya.Trans(pya.Trans.M90, pya.Vector(twice, 0))
+        halves = (pya.Box(box.left, box.bottom, twice // 2, box.top),
+                  pya.Box(twice - twice // 2, box.bottom, box.right, box.top))
+
+        via3 = region(layout, cell, VIA3)
+        met3 = region(layout, cell, MET3)
+        left, right = [parts(pya.Region(p), via3, met3, half) for p, half in zip(capacitors, halves)]
+        findings = []
+        for (layer, shapes), (_, other) in zip(left, right):
+            text = compare(layer, shapes.transformed(mirror), other, dbu)
+            if text:
+                findings.append(text)
+    except Undecided as problem:
+        print("%s: %s" % (label, problem))
+        print("%s mirrored pair: fail, cannot decide" % label)
+        return 1
+    except Exception as problem:
+        print("%s: the rule stopped on %s: %s" % (label, type(problem).__name__, problem))
+        print("%s mirrored pair: fail, cannot decide" % label)
+        return 1
+
+    axis = "axis x = %.4f um" % (twice * dbu / 2)
+    for text in findings:
+        print("%s: %s" % (label, text))
+    if findings:
+        count = len(findings)
+        print("%s mirrored pair: fail, %d finding%s (%s)" % (label, count, "" if count == 1 else "s", axis))
+        return 1
+    print("%s mirrored pair: pass (%s)" % (label, axis))
+    return 0
+
+
+sys.exit(main())
