@@ -56,6 +56,21 @@ lef-check: layout
 	done; exit $$status
 
 # ----------------------------------------------------------------------------
+# Layout rules of the project
+# ----------------------------------------------------------------------------
+.PHONY: guard-ring mirrored-pair
+
+guard-ring: $(CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(CELLS); do \
+	  klayout -b -r layout/guard_ring.py -rd gds=build/gds/$$cell.gds -rd top=$$cell || status=1; \
+	done; exit $$status
+
+mirrored-pair: $(CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(CELLS); do \
+	  klayout -b -r layout/mirrored_pair.py -rd gds=build/gds/$$cell.gds -rd top=$$cell || status=1; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------------
 # MUP is drawn at 0.5 um, so the pfet is characterised at that length too.
