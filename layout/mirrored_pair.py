@@ -88,12 +88,13 @@ def compare(layer, reflected, right, dbu):
     if reflected.is_empty() or right.is_empty():
         empty = "left" if reflected.is_empty() else "right"
         return "%s differs: the %s capacitor has none" % (layer, empty)
-    a = reflected.bbox()
-    b = right.bbox()
-    offsets = " ".join("%+.3f" % ((q - p) * dbu) for p, q in
-                       ((a.left, b.left), (a.bottom, b.bottom), (a.right, b.right), (a.top, b.top)))
+    mirrored = reflected.bbox()
+    placed = right.bbox()
+    edges = ((mirrored.left, placed.left), (mirrored.bottom, placed.bottom),
+             (mirrored.right, placed.right), (mirrored.top, placed.top))
+    offsets = " ".join("%+.3f" % ((there - here) * dbu) for here, there in edges)
     text = "%s differs: right %s against left reflected %s, edges off by %s um, %s um2 not shared" % (
-        layer, span(b, dbu), span(a, dbu), offsets,
+        layer, span(placed, dbu), span(mirrored, dbu), offsets,
         "%.4f" % ((reflected ^ right).area() * dbu * dbu))
     if reflected.count() != right.count():
         text += ", %d shapes on the left and %d on the right" % (reflected.count(), right.count())

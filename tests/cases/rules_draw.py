@@ -72,15 +72,15 @@ class Cell:
     # p-tap ring on the centre line of a box, li and met1 over it, a contact
     # stack at the middle of each side
     def ptap_ring(self, x0, y0, x1, y1, width):
-        h = width / 2
+        half = width / 2
         for key in ("tap", "psdm", "li", "met1"):
-            self.put(key, x0 - h, y0 - h, x1 + h, y0 + h)
-            self.put(key, x0 - h, y1 - h, x1 + h, y1 + h)
-            self.put(key, x0 - h, y0 - h, x0 + h, y1 + h)
-            self.put(key, x1 - h, y0 - h, x1 + h, y1 + h)
-        xm = (x0 + x1) / 2
-        ym = (y0 + y1) / 2
-        for x, y in ((xm, y0), (xm, y1), (x0, ym), (x1, ym)):
+            self.put(key, x0 - half, y0 - half, x1 + half, y0 + half)
+            self.put(key, x0 - half, y1 - half, x1 + half, y1 + half)
+            self.put(key, x0 - half, y0 - half, x0 + half, y1 + half)
+            self.put(key, x1 - half, y0 - half, x1 + half, y1 + half)
+        middle_x = (x0 + x1) / 2
+        middle_y = (y0 + y1) / 2
+        for x, y in ((middle_x, y0), (middle_x, y1), (x0, middle_y), (x1, middle_y)):
             for key in ("licon", "mcon"):
                 self.put(key, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
@@ -103,79 +103,79 @@ class Cell:
 # ----------------------------------------------------------------------------
 
 def draw(flags):
-    c = Cell()
+    drawn = Cell()
 
     # p-tap ring of the substrate nFET alone, on no named net
     def small_ring():
-        c.ptap_ring(1.5, 1.3, 4.5, 3.7, 0.3)
+        drawn.ptap_ring(1.5, 1.3, 4.5, 3.7, 0.3)
         if "small_cut" in flags:
-            c.cut(["tap", "met1"], 3, 3.5, 3 + STEP, 3.9)
+            drawn.cut(["tap", "met1"], 3, 3.5, 3 + STEP, 3.9)
 
     # guard ring on VSS, the nFET's own ring drawn before or after it
     if "small_first" in flags:
         small_ring()
-    c.ptap_ring(-20, -10, 20, 20, 0.6)
+    drawn.ptap_ring(-20, -10, 20, 20, 0.6)
     if "small_after" in flags:
         small_ring()
 
     if "label_apart" in flags:
-        c.put("met1", -1, -6, 1, -5)
-        c.label("met1", "VSS", 0, -5.5)
+        drawn.put("met1", -1, -6, 1, -5)
+        drawn.label("met1", "VSS", 0, -5.5)
     elif "no_label" not in flags:
-        c.label("met1", "VSS", -20, 5)
+        drawn.label("met1", "VSS", -20, 5)
     if "second_ground" in flags:
-        c.put("met1", -1, -6, 1, -5)
-        c.label("met1", "VSS", 0, -5.5)
+        drawn.put("met1", -1, -6, 1, -5)
+        drawn.label("met1", "VSS", 0, -5.5)
     if "vdd_on_guard" in flags:
-        c.label("met1", "VDD", 20, 5)
+        drawn.label("met1", "VDD", 20, 5)
     if "guard_cut_tap" in flags:
-        c.cut(["tap"], 0, 19, STEP, 21)
+        drawn.cut(["tap"], 0, 19, STEP, 21)
     if "guard_cut_metal" in flags:
-        c.cut(["met1"], 0, 19, STEP, 21)
+        drawn.cut(["met1"], 0, 19, STEP, 21)
 
     if "no_devices" not in flags:
         # substrate nFET
-        c.transistor(3, 2.5, "nsdm")
+        drawn.transistor(3, 2.5, "nsdm")
 
         # XN n-well with a pFET and its n-tap
-        c.put("nwell", -10, 0, -4, 6)
-        c.transistor(-7, 2.5, "psdm")
-        c.ntap(-9, 5, "XN")
+        drawn.put("nwell", -10, 0, -4, 6)
+        drawn.transistor(-7, 2.5, "psdm")
+        drawn.ntap(-9, 5, "XN")
 
         # VDD n-well, needs no collector
-        c.put("nwell", 2, 8, 8, 12)
-        c.transistor(5, 10, "psdm")
-        c.ntap(3, 11.3, "VDD")
+        drawn.put("nwell", 2, 8, 8, 12)
+        drawn.transistor(5, 10, "psdm")
+        drawn.ntap(3, 11.3, "VDD")
 
         # n-well inside the deep n-well, needs no collector
-        c.put("dnwell", 9, -1, 17, 7)
-        c.put("nwell", 10, 0, 17 + STEP if "well_past" in flags else 16, 6)
-        c.ntap(13, 3, "")
+        drawn.put("dnwell", 9, -1, 17, 7)
+        drawn.put("nwell", 10, 0, 17 + STEP if "well_past" in flags else 16, 6)
+        drawn.ntap(13, 3, "")
 
         # MIM capacitor
         y = 25 if "capm_out" in flags else 10.5
-        c.put("met3", -16, y - 0.5, -11, y + 4.5)
-        c.put("capm", -15.5, y, -11.5, y + 4)
-        c.put("via3", -13.6, y + 1.9, -13.4, y + 2.1)
+        drawn.put("met3", -16, y - 0.5, -11, y + 4.5)
+        drawn.put("capm", -15.5, y, -11.5, y + 4)
+        drawn.put("via3", -13.6, y + 1.9, -13.4, y + 2.1)
 
         # collector ring of the XN n-well, strapped in met1 to the guard ring
         if "no_collector" not in flags:
             right = 5 if "wide_collector" in flags else -3
-            c.ptap_ring(-11, -1, right, 7, 0.4)
+            drawn.ptap_ring(-11, -1, right, 7, 0.4)
             if "no_strap" not in flags:
-                c.put("met1", -20, 2.8, -11, 3.2)
+                drawn.put("met1", -20, 2.8, -11, 3.2)
             if "collector_cut_tap" in flags:
-                c.cut(["tap"], -7, 6.5, -7 + STEP, 7.5)
+                drawn.cut(["tap"], -7, 6.5, -7 + STEP, 7.5)
             if "collector_cut_metal" in flags:
-                c.cut(["met1"], -7, 6.5, -7 + STEP, 7.5)
+                drawn.cut(["met1"], -7, 6.5, -7 + STEP, 7.5)
 
     # nFET whose gate edge lies on the ring's inner edge, or one step over it
     if "edge_gate" in flags:
         edge = -19.7 - (STEP if "gate_over" in flags else 0)
-        c.put("diff", edge, -4.5, edge + 1.2, -3.5)
-        c.put("poly", edge, -5, edge + 0.2, -3)
+        drawn.put("diff", edge, -4.5, edge + 1.2, -3.5)
+        drawn.put("poly", edge, -5, edge + 0.2, -3)
 
-    return c.layout
+    return drawn.layout
 
 
 # KLayout starts in about two seconds, so one run writes every variant.
