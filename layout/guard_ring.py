@@ -301,8 +301,6 @@ def main():
                 raise Undecided("one net carries the labels %s" % joined)
         if not grounds:
             raise Undecided("the %s label lies on no shape" % GROUND)
-        if len(grounds) > 1:
-            raise Undecided("%s labels name %d nets that are not joined" % (GROUND, len(grounds)))
         check.guard_ring()
         check.collector_rings()
     except Undecided as problem:

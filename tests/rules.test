@@ -131,12 +131,14 @@ test rules-1.4 {CN moved above the ring fails} -body {
 # rules_cell holds a substrate nFET, the XN n-well with a pFET, a VDD n-well,
 # an n-well inside a deep n-well and a MIM capacitor, within a guard ring on
 # VSS. The XN n-well has a collector ring strapped to the guard ring in met1.
+# A second piece labelled VSS, as MN's own rail, is a VSS net too.
 
 set index 0
 foreach {variant code pattern} {
     collector             0 {*rules_cell guard ring: pass*}
     gate_at_ring          0 {*rules_cell guard ring: pass*}
     small_ring_open       0 {*rules_cell guard ring: pass*}
+    ground_split          0 {*rules_cell guard ring: pass*}
     gate_on_ring          1 {*gate at (-19.605, -4.000) lies outside the guard ring (-20.300 -10.300 20.300 20.300)*}
     capm_out              1 {*MIM capacitor at (-13.500, 27.000) lies outside the guard ring*}
     guard_open            1 {*guard ring (-20.300 -10.300 20.300 20.300): the p-tap is open*}
@@ -151,7 +153,6 @@ foreach {variant code pattern} {
     collector_floating    1 {*collector ring (-11.200 -1.200 -2.800 7.200) of the n-well*: the p-tap is on net $*, not VSS*}
     well_past_dnwell      1 {*n-well (10.000 0.000 17.005 6.000) on net $* has no closed p-tap ring of its own*}
     no_label              1 {*no VSS label on any conductor*}
-    ground_split          1 {*VSS labels name 2 nets that are not joined*}
     guard_on_vdd          1 {*one net carries the labels VDD,VSS*}
     no_devices            1 {*no transistor gate and no MIM capacitor in the cell*}
 } {
