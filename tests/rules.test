@@ -117,11 +117,16 @@ test rules-1.2 {the outer ring opened by one grid step in tap and met1 fails} -b
         {*guard ring (-29.400 -14.340 29.400 40.585): the p-tap is open*guard ring (-29.400 -14.340 29.400 40.585): the metal 1 over the p-tap is open*}
 } -result {1 1 fail}
 
-test rules-1.3 {MN moved outside the ring fails} -body {
+test rules-1.3 {the XN collector ring opened by one grid step in tap and met1 fails} -body {
+    rulestest::judge guard [rulestest::edited open_collector] zd_driver \
+        {*n-well (-12.460 -0.265 -7.160 5.025) on net $* has no closed p-tap ring of its own*}
+} -result {1 1 fail}
+
+test rules-1.4 {MN moved outside the ring fails} -body {
     rulestest::judge guard [rulestest::edited gate_out] zd_driver {*gate at (-3*, -7.570) lies outside the guard ring*}
 } -result {1 1 fail}
 
-test rules-1.4 {CN moved above the ring fails} -body {
+test rules-1.5 {CN moved above the ring fails} -body {
     rulestest::judge guard [rulestest::edited cap_out] zd_driver {*MIM capacitor at (-14.350, 56.260) lies outside the guard ring*}
 } -result {1 1 fail}
 

@@ -7,9 +7,12 @@ import sys
 
 import pya
 
-TAP  = (65, 44)
-MET1 = (68, 20)
-STEP = 5    # one grid step in dbu
+NWELL  = (64, 20)
+DNWELL = (64, 18)
+TAP    = (65, 44)
+PSDM   = (94, 20)
+MET1   = (68, 20)
+STEP   = 5    # one grid step in dbu
 
 
 class Edited:
@@ -34,7 +37,7 @@ class Edited:
         sys.exit(1)
 
     # A slit of one grid step across the outer ring's top side, at the axis.
-    # Nothing but the ring lies within 1 um of the cell's top edge.
+    # No tap or met1 but the ring's lies within 1 um of the top edge.
     def open_ring(self):
         self.cell.flatten(-1, True)
         box = self.box
@@ -42,6 +45,25 @@ class Edited:
         for number in (TAP, MET1):
             shapes = self.cell.shapes(self.layout.layer(*number))
             kept = pya.Region(shapes) - slit
+            shapes.clear()
+            shapes.insert(kept)
+
+    # A slit of one grid step up from the middle of the XN n-well (the
+    # n-well outside the deep n-well, left of the axis) through the first
+    # p-tap above it, in that tap and the met1 over it only.
+    def open_collector(self):
+        self.cell.flatten(-1, True)
+        region = lambda number: pya.Region(self.cell.begin_shapes_rec(self.layout.layer(*number)))
+        wells = region(NWELL).merged().not_interacting(region(DNWELL))
+        well = [p for p in wells.each() if p.bbox().center().x < self.axis][0].bbox()
+        slit = pya.Region(pya.Box(well.center().x, well.top, well.center().x + STEP, self.box.top))
+        ptap = (region(TAP) & region(PSDM)).merged()
+        cut = (ptap & slit).merged()
+        first = min(cut.each(), key=lambda p: p.bbox().bottom).bbox()
+        cut = pya.Region(first)
+        for number in (TAP, MET1):
+            shapes = self.cell.shapes(self.layout.layer(*number))
+            kept = pya.Region(shapes) - cut
             shapes.clear()
             shapes.insert(kept)
 
@@ -73,7 +95,7 @@ class Edited:
         copy.transform(pya.Trans(0, self.box.top - cn.bbox().bottom + 2000))
 
 
-EDITS = ("open_ring", "gate_out", "cap_out", "move_cn", "move_cp", "lift_cp",
+EDITS = ("open_ring", "open_collector", "gate_out", "cap_out", "move_cn", "move_cp", "lift_cp",
          "drop_cp", "extra_cap")
 
 # KLayout starts in about two seconds, so one run writes every edit.
