@@ -10,6 +10,8 @@ The machine needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, tclsh
 make signoff    # schematic, netlist and layout of design/*.params from source, then signoff run signoff/driver.toml
 make delays-check  # after make signoff: design/zd_driver.delays against the delays of that run, within 2 %
 make lef-check  # pins of both LEFs: one layer each, at the cell edge, clear of the MIM plates, plates under met5 OBS
+make guard-ring # both cells: a closed p-tap and met1 ring on VSS around every device, and one of its own around each n-well outside the deep n-well that is not on VDD
+make mirrored-pair  # both cells: CP equals CN reflected about the cell axis in capm, via3 and met3
 make test       # device tables, then the project's tests
 make size       # zarin size driver -vdd 0.4 -cload 10p -fclk 160k, params in build/zd_driver.params
 make agreement  # zarin agreement, the sized drivers against ngspice at four corners, build/agreement.txt
