@@ -197,6 +197,7 @@ tables:
 	$(PRINT) $(SPEC)/vmin   vdd_min_v > doc/tables/vmin.rst
 	$(PRINT) $(SPEC)/stress vmax_v vfwd_v vxp_v vxn_v vwell_v restart_low_ns restart_high_ns > doc/tables/stress.rst
 	$(PRINT) $(SPEC)/hold   hold_high_us hold_low_us fmin_khz > doc/tables/hold.rst
+	$(PRINT) $(SPEC)/drive  r_max_kohm tin_rise_ns tin_fall_ns tin_max_ns q_edge_pc > doc/tables/drive.rst
 	cp build/agreement.txt doc/runs/agreement.txt
 	cp build/sized-check/table.txt doc/runs/sized-check.txt
 	tclsh doc/sizing.tcl -run "$(RUN)" -values doc/runs/rc.csv \
