@@ -30,9 +30,10 @@ set num_threads=1
 * Index -1 is R = 0 and index i from 0 to 60 is 1 kohm times 10^(i/20), so
 * the ladder reaches 1 Mohm in steps of 12 %. pass_index is the largest
 * passing index and fail_index the smallest failing one. R = 0 is simulated
-* first, so the charge of the nominal drive is always measured, then 1 Mohm,
-* and halving then keeps a simulated index on each side. Where both ends
-* fall as expected the run takes 8 transients.
+* first, so the charge of the nominal drive is always measured. fail_index
+* starts one past the top, so 1 Mohm is simulated only where every step
+* below it passed. Halving keeps a simulated index on each side and ends
+* after at most 7 transients.
 *
 * Bisection assumes that pass and fail are monotonic in R. The delay itself
 * need not grow with R (at ff 85 C the rise goes negative as IN slows,
@@ -51,12 +52,8 @@ while gap > 1
   if $pass_index < $bottom
     set index = $bottom
   else
-    if $fail_index > $top
-      set index = $top
-    else
-      let middle = floor(($pass_index + $fail_index)/2)
-      set index = "$&middle"
-    end
+    let middle = floor(($pass_index + $fail_index)/2)
+    set index = "$&middle"
   end
   let ohms = 0
   if $index > $bottom

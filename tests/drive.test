@@ -73,15 +73,23 @@ proc drive::outcomes {} {
     return $steps
 }
 
-# pass flag of the step at ladder index i, or none
+# pass flag of the step at ladder index i (-1 for R = 0), or none
 proc drive::outcome {index} {
-    set wanted [format %.4g [kohm $index]]
+    set wanted 0
+    if {$index >= 0} {
+        set wanted [format %.4g [kohm $index]]
+    }
     foreach {kohm pass} [outcomes] {
         if {$kohm eq $wanted} {
             return $pass
         }
     }
     return none
+}
+
+# count of failing steps in the last log
+proc drive::failures {} {
+    llength [lsearch -all -exact [dict values [drive::outcomes]] 0]
 }
 
 # For a stand-in that turns at 0.9 VDD, the delay is the rise of IN from its
@@ -112,10 +120,10 @@ test drive-1.1 {an output stuck at VDD fails at R = 0 and gives no edge} -body {
 test drive-1.2 {a cell that passes at 1 Mohm gives lower bounds} -body {
     set figures [drive::stand_in cin_low 0.1e-12 cin_high 0.1e-12]
     set edge_ns [expr {1e6 * 0.1e-12 * log(9) * 1e9}]
-    list [drive::flags $figures] [check::near $figures r_max_kohm 1000 1e-6] [drive::outcomes] \
-        [check::near [drive::edges] tin_max_ns $edge_ns 0.03] \
+    list [drive::flags $figures] [check::near $figures r_max_kohm 1000 1e-6] [drive::failures] \
+        [drive::outcome 60] [check::near [drive::edges] tin_max_ns $edge_ns 0.03] \
         [string match {*no failing R up to 1 Mohm*lower bounds*} $harness::output]
-} -result {{0 1} ok {0 1 1000 1} ok 1}
+} -result {{0 1} ok 0 1 ok 1}
 
 # At 1 Mohm 2 pF gives 2 us, so IN swings between about 17 % and 83 % of VDD
 # and never spans 10-90 % in its half period.
@@ -133,20 +141,20 @@ test drive-1.3 {an edge of IN that stays inside 10-90 % gives no edge figures} -
 # neighbours at 28.2 kohm and 35.5 kohm. A stand-in turning at 0.9 VDD is late
 # on the rising edge of IN, so the falling delay of OUT is the worse one. One
 # turning at 0.1 VDD is late on the falling edge and its rise is the worse.
-# A search that ends inside the ladder takes at most 8 transients.
+# A search takes at most 7 transients.
 
 test drive-2.1 {a fall of 101 ns at 31.6 kohm gives 28.2 kohm} -body {
     set cin [drive::capacitance 101 30]
     set figures [drive::stand_in turn_level 0.9 cin_low $cin cin_high $cin]
     list [check::near $figures r_max_kohm [drive::kohm 29] 1e-4] \
-        [drive::outcome 29] [drive::outcome 30] [expr {[llength [drive::outcomes]] / 2 <= 8}]
+        [drive::outcome 29] [drive::outcome 30] [expr {[llength [drive::outcomes]] / 2 <= 7}]
 } -result {ok 1 0 1}
 
 test drive-2.2 {a fall of 99 ns at 31.6 kohm gives 31.6 kohm} -body {
     set cin [drive::capacitance 99 30]
     set figures [drive::stand_in turn_level 0.9 cin_low $cin cin_high $cin]
     list [check::near $figures r_max_kohm [drive::kohm 30] 1e-4] \
-        [drive::outcome 30] [drive::outcome 31] [expr {[llength [drive::outcomes]] / 2 <= 8}]
+        [drive::outcome 30] [drive::outcome 31] [expr {[llength [drive::outcomes]] / 2 <= 7}]
 } -result {ok 1 0 1}
 
 test drive-2.3 {a rise of 101 ns at 31.6 kohm gives 28.2 kohm} -body {
@@ -174,8 +182,8 @@ test drive-2.5 {a low level 5.1 % off VSS fails at R = 0} -body {
 test drive-2.6 {a low level 4.9 % off VSS passes at R = 0} -body {
     set figures [drive::stand_in rtop [expr {1e3 * (1 / 0.049 - 1)}] \
         cin_low 0.1e-12 cin_high 0.1e-12]
-    list [drive::flags $figures] [drive::outcomes]
-} -result {{0 1} {0 1 1000 1}}
+    list [drive::flags $figures] [drive::failures] [drive::outcome -1]
+} -result {{0 1} 0 1}
 
 # ----------------------------------------------------------------------------
 # Edges of IN against an RC step
