@@ -560,7 +560,8 @@ test figures-8.8 {one line per row in the order of the limits file, then the con
         code text err
     list $code [lmap cells [figures::cells $text 1] {lindex $cells 0}]
 } -result {0 {delay boost_gain energy swing yield stress area leakage slew gate_high gate_low\
-    plain_delay vdd_min input_cap junction_bias junction_bias_low clock_min}}
+    plain_delay vdd_min input_cap junction_bias junction_bias_low clock_min\
+    input_edge}}
 
 test figures-8.9 {the first line names the command and the run, and a sentence opens the table} -body {
     set lines [split [figures::summary tests/cases/figures_summary_rising.csv] \n]
