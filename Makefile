@@ -74,9 +74,16 @@ mirrored-pair: $(CELLS:%=build/gds/%.gds)
 # Device tables
 # ----------------------------------------------------------------------------
 # MUP is drawn at 0.5 um, so the pfet is characterised at that length too.
-char:
+# The stamp keeps a second make from rewriting tables that a running test or
+# sizing reads.
+CHAR := build/char/sky130A.done
+
+char: $(CHAR)
+
+$(CHAR): $(ZARIN)
 	bin/zarin char nfet_01v8_lvt pfet_01v8_lvt -l 0.35
 	bin/zarin char pfet_01v8_lvt -l 0.5
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Sizing and its agreement with ngspice

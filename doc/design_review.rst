@@ -14,7 +14,9 @@ round, the measurements of the second cell and of the tool, and rows 23 to
 29 come from the review of the change to the sizing model. That review was
 given the description of the change before it was built into the tool, and
 the change was built while the review ran, so rows 23 and 24 describe what
-the built model does and rows 25 to 29 stay open as they say. Each row
+the built model does and rows 25 to 29 stay open as they say. Rows 36 and
+37 are the two findings of the third round that concern the drive of IN and
+the layout of the junctions. Each row
 names the case that fails, its severity, the fix and the test or run that
 covers it. A finding whose part is not built yet names the row of the pending
 list under which it stays open.
@@ -396,6 +398,38 @@ list under which it stays open.
      - Three attempts were recorded and none kept (Section 4 of the sizing
        notes).
      - ``zarin:agreement:2p:tt_27:energy``.
+   * - 36
+     - IN is driven ideally. IN carries both boost capacitors (0.4 pF to
+       3.3 pF by corner), and every bench drives it with 5 ns ideal edges,
+       so the drive that IN needs is unknown (third round, row 18).
+     - medium
+     - The drive bench drives IN through a series resistor and searches the
+       largest resistor at which the delay and swing rows are still met.
+       The datasheet states the slowest edge of IN that this allows and
+       the charge per edge from the input capacitance at each corner.
+     - The printed row ``input_edge`` of the sign-off run (drive bench at
+       ss -20 C, tt 27 C and ff 85 C), ``drive-*`` (stand-ins of known
+       input capacitance, RC edges against the time constant, the charge
+       against the tran bench's input capacitance).
+   * - 37
+     - The layout does not guard the junctions that the datasheet shows
+       forward-biased. The XN n-well has no collector ring of its own, the
+       deep n-well tap ring is li with one via to VDD, PW is strapped only
+       at MBX and MBS, MN's sources return through the guard ring, the IN
+       pin is the whole MIM plate, OUT is an inner bar and the VDD rail
+       stops short of the edge (third round, row 20).
+     - medium
+     - The generator draws a p+ collector ring on VSS with m1 around the XN
+       n-well, a closed m1 strap on the deep n-well's tap ring tied to the
+       VDD rail along its bottom side, m1 with contacts along the rings of
+       MTP, MRP, MBX and MBS, and a PW cut to the boxes of its four
+       devices. MN's sources land on their own VSS rail, and every pin
+       reaches the cell edge on one layer, with an m5 obstruction over the
+       plates in the LEF.
+     - ``make guard-ring`` and the fault ``guard_ring_open``, ``make
+       mirrored-pair`` and the fault ``cap_moved``, ``make lef-check`` and
+       ``lefpins-*``, ``rules-*``, ``layout-4.2`` (drawn wells against
+       KLayout), and the sign-off run named in the datasheet.
 
 2. Hazards added
 ================
@@ -419,8 +453,8 @@ circuit or the layout is checked against.
      - printed by the junction bias rows, which are open
    * - boost droop over a long high phase
      - ff 85 C, 0.4 V, OUT leaves its low level with IN held high
-     - the hold bench and its printed lowest clock, ``hold-1.1``, a listed
-       miss, and the hold rule of the sizing search
+     - the hold bench and its printed lowest clock, ``hold-1.1``, and the
+       hold rule of the sizing search
    * - switched p-well lagging its boost node at the first edges
      - MRP's drain in PW at the first falling edge from a discharged XP,
        before MBX turns on, at every corner

@@ -2,7 +2,161 @@
 zd_driver, bootstrapped clock driver
 =====================================
 
-1. Design
+``zd_driver`` drives a 10 pF clock load at 160 kHz from a 0.4 V supply on
+sky130A. Two MIM boost capacitors kick its NMOS gate to about 2VDD and its
+PMOS gate to about -VDD, so that it switches in tens of nanoseconds where a
+plain inverter of the same devices needs microseconds. The cell is the
+tool's own sizing (``design/zd_driver.params``), and every view is generated
+from that file. Unless a section names another run, every figure is from
+the sign-off run of commit b6c1ca5 (``signoff run signoff/driver.toml`` on
+6 cores, 24 December 2026), which simulates the netlist extracted with wire
+resistance.
+
+1. Summary
+==========
+
+.. include:: tables/summary.rst
+
+Every binding row is met after extraction, the yield row with all 40
+samples. Of the stretch rows, the area row is met, the leakage row is missed
+at tt 27 C and tt 85 C, and both junction bias rows are missed at every
+corner. The other stretch rows have no limit and are printed only. Each
+missed row stands in the pending list with its figures, and Section 9
+describes each bench.
+
+2. Pins
+=======
+
+.. include:: tables/pins.rst
+
+The subcircuit, the symbol and the Verilog model list the ports in the
+order IN, OUT, VDD, VSS. IN leaves the cell on metal 4 along its axis,
+between the two boost plates, and OUT on metal 3 between MN and MP. VDD and
+VSS are the two supply rails on metal 2, which cross the whole cell, and
+each end is a pin. The output devices have rails of their own on metal 2:
+MN's sources reach the left edge as a piece of VSS and MP's sources the
+right edge as a piece of VDD. Every piece is joined to its supply in metal
+inside the cell, MN's rail only at the cell edge through the guard ring, so
+a supply route to the pieces next to the output devices keeps their current
+off the inner rails. The LEF marks only these rectangles as pins and all
+other metal of the cell as obstruction, with metal 5 over both boost plates.
+
+3. Operating conditions
+=======================
+
+The benches and the rows of the specification use the conditions below.
+
+=======================  ===========================================================
+condition                value
+=======================  ===========================================================
+supply VDD               0.4 V, rows at 0.3 V and 0.6 V where the row names them
+load                     10 pF on OUT, outside the cell
+clock                    160 kHz, 50 % duty, IN from 0 V to VDD
+IN edges                 5 ns from an ideal source (Section 4 for a real driver)
+temperature              -20 C, 27 C and 85 C
+process                  tt, ss with the low MIM corner, ff with the high one
+yield                    ss 27 C and 0.3 V, 40 mismatch samples, delay at most 500 ns and swing at least 90 %
+stress, junction bias    ff at 0.6 V; the low junction bias row at 0.4 V at every corner
+leakage                  tt, clock stopped for ten periods with IN low and with IN high
+start                    every bench starts from the discharged state and measures its sixth cycle
+=======================  ===========================================================
+
+4. Driving IN
+=============
+
+IN carries the bottom plates of CN and CP and the gates of MIP and MRP, so
+the stage that drives it must move the charge of both boost capacitors at
+every edge. The input_cap row of Section 1 gives the capacitance that the
+tran bench sees at IN, from 0.395 pF at ss -20 C to 2.54 pF at ff 85 C. At
+0.4 V the charge per edge is that capacitance times VDD, from 0.158 pC at
+ss -20 C to 1.02 pC at ff 85 C.
+
+The drive bench clocks IN from the ideal source of the tran bench through a
+series resistor, and searches the largest resistor at which the delay and
+swing rows are still met, with the delay timed from IN's own crossing of
+VDD/2. It tries a ladder of resistors, up to seven transients at a corner,
+and prints the 10 % to 90 % edges of IN at the largest passing resistor, and
+the charge drawn from the source over one rising edge at the nominal drive.
+The figures at three corners are listed below.
+
+.. include:: tables/drive.rst
+
+The slow corner binds. At ss -20 C the delay row holds with up to 56.2 kohm
+in series with IN, where IN rises in 36.1 ns and falls in 19.9 ns, and the
+next step of the ladder (63.1 kohm) misses it with 103.4 ns. A stage that
+drives IN must therefore give edges of about 36 ns or faster at that corner,
+and it must supply the charge above at every edge. At tt 27 C the row holds
+up to 224 kohm, with edges of several hundred nanoseconds. At ff 85 C it
+holds up to 100 kohm, misses the delay row at 112 kohm (122.5 ns), and at
+178 kohm OUT no longer switches (swing 0.18 %). The cause of that loss was
+not traced. The charge that the bench draws over one rising edge equals the tran
+bench's input capacitance times 0.4 V within 5 ppm at the three corners,
+which is a second measure of the input_cap row.
+
+5. Hand-over views
+==================
+
+The views below are generated from ``design/zd_driver.params`` and committed
+where a chip team reads them. Signoff's ``rebuilt`` check compares each
+committed view with the one that CI builds from source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 28 34
+
+   * - view
+     - file
+     - written by
+     - checked by
+   * - layout
+     - ``build/gds/zd_driver.gds``
+     - ``make layout`` (``zarin layout driver``)
+     - signoff DRC, LVS and extraction, ``make guard-ring``, ``make mirrored-pair``
+   * - LEF
+     - ``views/zd_driver.lef``
+     - Magic's ``lef write -pinonly`` in the generator
+     - signoff ``lef``, ``make lef-check``
+   * - schematic
+     - ``xschem/zd_driver.sch``
+     - ``zarin bench driver``
+     - signoff LVS against the layout
+   * - symbol
+     - ``xschem/zd_driver.sym``
+     - ``zarin bench driver``
+     - pin order against the subcircuit (``benchdriver-6.1``)
+   * - Verilog
+     - ``views/zd_driver.v``
+     - ``zarin views driver``
+     - Icarus Verilog testbench (``views-*``)
+   * - corner delays
+     - ``design/zd_driver.delays``
+     - ``zarin views driver -delays-from``
+     - ``make delays-check`` against the run just made
+   * - CACE datasheet
+     - ``views/zd_driver.yaml``
+     - ``zarin bench driver``
+     - run by CACE, ``make cace-check``
+   * - CACE tran bench
+     - ``benches/tran.sch``
+     - ``zarin bench driver``
+     - run by CACE, ``make cace-check``
+   * - well sizes
+     - ``benches/wells.inc``
+     - the layout generator
+     - KLayout's reading of the GDS (``layout-4.2``)
+
+The GDS is not committed. ``make layout`` draws it from the params file in a
+few seconds. The Verilog model inverts IN when VDD is 1 and VSS is 0 and
+gives x otherwise. Its IN to OUT delays are the fall and rise of the tran
+bench at the nine corners, given as min:typ:max with tt 27 C as typical, or
+as one corner where ``ZD_DRIVER_<CORNER>`` is defined
+(``+define+ZD_DRIVER_SS_M20``). Icarus Verilog applies them only with
+``-gspecify``. The delays come from ``design/zd_driver.delays``, which
+``zarin views driver -delays-from build/signoff/driver`` writes from a
+passing sign-off run (here the run named above), and ``make delays-check`` fails when the run just
+made lacks a corner of that table or differs from it by more than 2 %.
+
+6. Design
 =========
 
 ``zd_driver`` is an inverter for large capacitive loads at supplies of 0.3 V
@@ -33,23 +187,7 @@ second drawn cell (Section 3.6 of the architecture), whose sizes were set in
 its layout script. The tables of devices, layout figures and rows give the
 second-cycle cell's figures beside this one's.
 
-2. Ports
-========
-
-The ports are listed in the order of the subcircuit. The symbol lists its
-pins in the same order, and xschem takes the order of the subcircuit line,
-and of the nets of every instance, from the symbol's pins.
-
-======  =========  ==============================================
-port    direction  description
-======  =========  ==============================================
-IN      input      clock, 0 V to VDD
-OUT     output     driven clock, inverse of IN
-VDD     supply     0.3 V to 0.6 V
-VSS     ground     substrate and source ground
-======  =========  ==============================================
-
-3. Devices
+7. Devices
 ==========
 
 Every transistor is an lvt device of sky130A. The sizes below are those of
@@ -81,7 +219,7 @@ tool trades a smaller CB for a wider MN and a narrower MP than the second
 cycle drew, because its search minimises the energy per cycle under the
 binding rows (sizing notes, Section 3).
 
-4. Layout
+8. Layout
 =========
 
 The layout is generated by ``zarin layout driver``, which checks the params
@@ -90,28 +228,62 @@ Magic with the drawn sizes. The generator draws every device with Magic's
 sky130 device generators and places it from the extents of the generated
 devices, so the floorplan of the second cycle holds for any size in its
 range (sizing notes, Section 5). The MIM pair sits across the top of the
-cell, CP drawn as CN reflected about the cell's vertical axis, with the IN
-spine on metal 4 between them. The control devices form the row below, and
-MN and MP form the bottom row on either side of the axis, next to the OUT
-track. A closed p+ guard ring on VSS surrounds the cell. The bottom plates
-(metal 3) of the MIM pair are on IN, so their parasitic loads the clock
-source and not the boost nodes.
+cell, CP drawn as CN reflected about the cell's vertical axis, with IN on
+metal 4 between them. The control devices form the row below, and MN and
+MP form the bottom row on either side of the axis, next to the OUT track. A
+closed p+ guard ring on VSS, with metal 1 along its whole length, surrounds
+the cell. The bottom plates (metal 3) of the MIM pair are on IN, so their
+parasitic loads the clock source and not the boost nodes.
 
-MTP, MRP, MBX and MBS sit side by side in the deep n-well, whose n-well ring
-is tied to VDD. Their p+ guard rings are joined on li across the gaps and
-form the tap of PW, which MBX and MBS tie to their PW strips on metal 1. The
-kit's extraction deck gives neither the PW to deep n-well junction nor the
-XN n-well to substrate junction, so the generator writes the drawn area and
-perimeter of both wells, committed as ``benches/wells.inc``, and the stress
-bench adds them as kit well diodes (Section 5.7). Signoff rebuilds the file
-from the layout and compares it with the committed copy, as it does the
-params file, the schematic, the symbol, the CACE datasheet, the plain
-inverter of the ratio bench and the LEF. The area and perimeter of both
-wells were measured once with KLayout in the GDS of the second cycle's cell
-(commit 1eaaea4), and equalled those that the same code of the generator
-wrote, to the last digit. That measurement was not repeated on this cell.
+The XN source junction of MRN and the n+ junctions in PW can be
+forward-biased (Section 9.7), so the generator guards both wells:
 
-The layout figures of the sign-off run named in Section 5 are listed below
+* The XN n-well, which holds MRN and MTN, has a p+ collector ring of its own
+  on VSS, with metal 1 and contacts on every side. Its top side lies above
+  the upper tracks of the control row and its bottom side under the VSS
+  rail, where no metal 1 riser of MRN or MTN crosses it, and a via every
+  2 um ties it to that rail. MRN's VDD strip lands on track T2 and reaches
+  the VDD rail on metal 3 for that reason.
+* The n-tap ring of the deep n-well carries closed metal 1 with contacts on
+  every side. Its bottom side runs under the VDD rail, tied to it by a via
+  every 2 um, and the deep n-well extends down to that rail and up past the
+  upper tracks, so that no riser crosses the ring. MRP's and MBS's VSS
+  strips and MBX's gate land on a VSS piece of track T2 inside the ring.
+* The p+ rings of MTP, MRP, MBX and MBS carry metal 1 with contacts along
+  their sides and tops, and metal 1 fills the gaps between them, so PW is
+  strapped in metal along MRP and not only at MBX and MBS. The bottoms of
+  the rings, which the strip risers cross, and the tops of MTP and MRP,
+  where a gate riser crosses, stay li.
+* PW is cut to the box of each of its four devices, 0.4 um clear of its tap
+  ring, so it steps down beside MRP. Its drawn area is 64.5 um2, against
+  82.8 um2 as one rectangle, with the same perimeter (37.1 um).
+* MN's sources land on a metal 2 rail of their own below it, which reaches
+  the left edge as a piece of the VSS pin and meets the guard ring only
+  there. MP's sources land on a rail that reaches the right edge as a piece
+  of the VDD pin.
+
+Two layout rules of the project run in CI on both cells, and a LEF check
+beside them. The guard-ring rule (``layout/guard_ring.py``, ``make
+guard-ring``) proves in KLayout a closed ring of p-tap with closed metal 1
+over it, both on VSS, around every gate and MIM capacitor, and for every
+n-well outside the deep n-well whose net is not VDD, a ring of its own
+around that well and no other gate. The mirrored-pair rule
+(``layout/mirrored_pair.py``, ``make mirrored-pair``) reflects CN's capm,
+the vias of its top plate and its metal 3 plate about the cell's axis and
+requires them to equal CP's exactly. The LEF check (``layout/lef_pins.py``,
+``make lef-check``) requires each port to be a pin on one layer that
+reaches the cell edge, no pin over a MIM plate, and metal 5 obstruction over
+both plates. Each fails on a missing or unreadable input.
+
+The kit's extraction deck gives neither the PW to deep n-well junction nor
+the XN n-well to substrate junction, so the generator writes the drawn area
+and perimeter of both wells, committed as ``benches/wells.inc``, and the
+stress bench adds them as kit well diodes (Section 9.7). Test
+``layout-4.2`` measures both wells of both cells with KLayout in the GDS, as
+the deep n-well less the n-well and the lone n-well island, and requires
+the generator's figures to the last written digit.
+
+The layout figures of the sign-off run named in Section 9 are listed below
 beside those of the second-cycle cell (sign-off run of 23 December 2026,
 ``.ci/run`` on a clean clone of commit e38f4f7).
 
@@ -122,13 +294,13 @@ bounding box                58.8 um x 54.93 um           68.2 um x 60.9 um
 area                        3258.1 um2                   4185.4 um2
 DRC, KLayout and Magic      no violation                 no violation
 LVS, Magic and netgen       14 devices and 4 ports       14 devices and 4 ports
-extracted wiring            283.6 fF, 871 resistors      339.9 fF, 962 resistors
+extracted wiring            299.9 fF, 1169 resistors     339.9 fF, 962 resistors
 ==========================  ===========================  ==========================
 
 The area row (stretch, at most 20000 um2) is met. The MIM pair sets the
 width and most of the height. Of the extracted wiring capacitance, less the
-capacitance between the two plates of each MIM, 12.7 fF lies on XN,
-10.9 fF on XP, 11.8 fF on GN, 7.4 fF on GP, 12.7 fF on INB and 17.2 fF on
+capacitance between the two plates of each MIM, 13.1 fF lies on XN,
+11.6 fF on XP, 12.5 fF on GN, 7.6 fF on GP, 13.2 fF on INB and 17.1 fF on
 PW, counted as the sum of the capacitors that touch each net.
 
 The same sign-off run draws, checks and extracts a second cell,
@@ -136,13 +308,13 @@ The same sign-off run draws, checks and extracts a second cell,
 (``design/zd_driver_40p.params``: CB 48.1 um on a side, MN 42 um in 9
 fingers, MP 64.2 um in 13, MRP 32.1 um in 7). It passes DRC and LVS with 14
 devices and 4 ports, measures 101.6 um x 77.13 um (7881.2 um2), and carries
-651.7 fF and 1625 resistors of wiring. No bench places it, so it has no rows
+680.3 fF and 2063 resistors of wiring. No bench places it, so it has no rows
 of its own.
 
-5. Figures
+9. Figures
 ==========
 
-Every figure in this section is from the sign-off run of commit bc1230e
+Every figure in this section is from the sign-off run of commit b6c1ca5
 (``signoff run signoff/driver.toml`` on 6 cores, 24 December 2026), which
 simulates the netlist extracted with wire resistance
 (``parasitics = "rc"``) and solves with KLU. Slow corners use the low MIM
@@ -152,7 +324,7 @@ must not be edited by hand. The second-cycle cell's figures come from the CI
 run of commit 6a3ccd2 (``.ci/run`` on a clean clone, 2 cores,
 23 December 2026), whose values are kept in ``doc/runs/second-cycle.csv``.
 
-5.1 Specification
+9.1 Specification
 -----------------
 
 .. include:: tables/figures.rst
@@ -161,9 +333,10 @@ Every binding row is met after extraction, the yield row with all 40
 samples. Of the stretch rows, the area row is met, the leakage row is
 missed at tt 27 C and tt 85 C, and both junction bias rows are missed at
 every corner, as in the second-cycle cell. The remaining stretch rows have
-no limit and are printed only.
+no limit and are printed only. The row ``input_edge`` came after the
+second-cycle cell, which has no figure for it.
 
-5.2 Clocked transient
+9.2 Clocked transient
 ---------------------
 
 The tran bench clocks IN at 160 kHz from a zero state, loads OUT with 10 pF
@@ -187,7 +360,7 @@ tran deck that ran 14 cycles on the first cell's capacitance-only
 extraction, outside CI, found its sixth cycle within 2 % of the settled one.
 That run was not repeated on this cell.
 
-5.3 Boost gain
+9.3 Boost gain
 --------------
 
 The ratio bench times the driver as the tran bench does, and a plain inverter
@@ -200,26 +373,26 @@ and the gain are listed below.
 
 .. include:: tables/ratio.rst
 
-The gain row (at least 4) is met with 77.9 at tt 85 C (118 in the
+The gain row (at least 4) is met with 78.3 at tt 85 C (118 in the
 second-cycle cell, whose plain inverter had its MN of 20 um). The plain
 fall is the slower plain edge at every corner, and it agrees with CL VDD / 2
 over the drain current of the plain MN from an operating point at
 VGS = VDD and VDS = 3VDD/4 within 1.5 % at tt 27 C (2152 ns against
 2120 ns, test ``ratio-2.1``, whose window is 30 %).
 
-5.4 Yield
+9.4 Yield
 ---------
 
 The mc bench runs the tran bench's sixth cycle at ss 27 C and 0.3 V, and
 prints ``pass`` as 1 where the worse delay is at most 500 ns and the swing at
 least 90 %, in the units of the row's parameters. In the sign-off run all 40
 mismatch samples pass, so the yield is 1.0 against the row's 0.95. The worse
-delay ranges from 124 ns to 409 ns (144 ns to 427 ns in the second-cycle
+delay ranges from 126 ns to 432 ns (144 ns to 427 ns in the second-cycle
 cell), and the fall is the worse edge in every sample.
 
 The tool sizes the yield row with a mismatch margin on the nominal delay at
 this corner (sizing notes, Section 3.1). Its check gives 314 ns for the
-worse edge times the margin, against the 409 ns of the slowest sample here.
+worse edge times the margin, against the 432 ns of the slowest sample here.
 
 In the second cycle, MIN was chosen from three widths, each drawn in both
 views of a copy of that cell and extracted with wire resistance. The yield
@@ -237,7 +410,7 @@ MIN (um)  yield, 40   worst (ns)  yield, 200   median (ns)  worst (ns)  leak (nA
 3         1.0 (40)    427         0.995 (199)  187          505         98.7       3.00 / 2.35
 ========  ==========  ==========  ===========  ===========  ==========  =========  ===========
 
-5.5 Leakage
+9.5 Leakage
 -----------
 
 The leak bench clocks two copies of the cell for five cycles, holds IN low on
@@ -257,7 +430,7 @@ not split the current by device, so the share of MN (27.5 um, off with IN
 low) is not known. At tt 27 C the bench agreed with a DC operating point of
 the schematic with IN low within 0.1 % (test ``leak-2.1``).
 
-5.6 Minimum supply
+9.6 Minimum supply
 ------------------
 
 The vmin bench searches VDD between 0.2 V and 0.6 V by bisection on a 10 mV
@@ -278,7 +451,7 @@ ff 85 C, as in the second-cycle cell. A supply of 0.61 V would mean that
 mc bench at its minimum supply and fails it 10 mV lower on the schematic
 (test ``vmin-4.1``).
 
-5.7 Terminal stress and junction bias
+9.7 Terminal stress and junction bias
 -------------------------------------
 
 The stress bench clocks six cycles, stops the clock low for ten periods,
@@ -296,7 +469,7 @@ output edge after each restart are listed below.
 The bench adds the two well junctions that the extraction lacks, PW to the
 deep n-well (pw2dn, anode PW) and the XN n-well to the substrate (ps2nw,
 anode VSS), with the drawn sizes of ``benches/wells.inc``
-(PW 82.8 um2 and 37.1 um, XN 28.0 um2 and 21.2 um). The kit's
+(PW 64.5 um2 and 37.1 um, XN 28.0 um2 and 21.2 um). The kit's
 ``parasitics`` cards for these diodes need corner multipliers that the
 combined library does not define, the combined library has no ps2nw diode,
 and its own pw2dn sets ``ikr`` to 0, which ngspice reports with a warning
@@ -318,9 +491,9 @@ forward-bias a junction:
 
 * PW follows XP only once MBX or MBS turns on. From the discharged start,
   the first falling edge of IN takes XP below PW before MBX conducts, and
-  MRP's drain is forward-biased by 0.31 V to 0.49 V. This sets the low
-  junction bias row at every corner but ff 85 C, with 0.491 V at ss -20 C,
-  and the junction bias row at ff -20 C and 0.6 V (0.494 V).
+  MRP's drain is forward-biased by 0.29 V to 0.46 V. This sets the low
+  junction bias row at every corner but ff 85 C, with 0.464 V at ss -20 C,
+  and the junction bias row at ff -20 C and 0.6 V (0.462 V).
 * While the clock is stopped high, MRN drains XN from near 2VDD to VDD, and
   the next falling edge takes XN to a few tens of millivolts, forward-biasing
   MRN's p+ at VDD against its n-well. This sets the junction bias row at
@@ -328,6 +501,32 @@ forward-bias a junction:
   ff 85 C (0.382 V).
 
 No well junction is forward-biased (``vwell_v`` is 0 at every corner).
+
+The protections of Section 8 were measured against the cell before them in
+three runs of the stress bench: the sign-off run of commit bc1230e, before
+the protections were drawn, a run of the present layout with the PW diode
+at its earlier size (82.8 um2, ``signoff sim signoff/driver.toml stress`` on
+a copy of commit b6c1ca5 with the earlier ``benches/wells.inc``,
+24 December 2026, outside CI), and the sign-off run of this section. The
+figures that set the two junction bias rows are listed below.
+
+==============  ======  ============  ==============  ============
+corner, VDD     figure  before        old PW size     this run
+==============  ======  ============  ==============  ============
+ss -20, 0.4 V   vxp_v   0.4911 V      0.4851 V        0.4639 V
+ff -20, 0.6 V   vxp_v   0.4937 V      0.4839 V        0.4624 V
+ff 27, 0.6 V    vxp_v   0.4504 V      0.4373 V        0.4106 V
+ff 27, 0.6 V    vxn_v   0.5608 V      0.5608 V        0.5608 V
+==============  ======  ============  ==============  ============
+
+On the PW side the layout change lowers the figure by 6 mV to 13 mV, and
+the smaller PW, whose diode to the deep n-well has 22 % less area, by
+another 21 mV to 27 mV. The XN side does not move, because its bias comes
+from the reset of XN after a stop (below). The collector ring and the metal
+straps act on the carriers that a forward-biased junction injects and on
+the well resistance under the straps, and neither is in the models or the
+extraction, so their benefit is not in these figures. Both junction bias
+rows stay missed.
 
 The well diodes were compared once with the same bench on the schematic
 netlist of the second-cycle cell (``signoff sim signoff/driver.toml stress
@@ -351,7 +550,7 @@ sits on the labelled PW node, and the well pieces reach it through the
 extracted well resistance, while the overlap capacitance of PW to the deep
 n-well that the extraction gives (about 12 fF) is then counted twice.
 
-5.8 Lowest clock frequency
+9.8 Lowest clock frequency
 --------------------------
 
 The hold bench clocks two copies of the cell for five cycles, stops one with
@@ -375,83 +574,28 @@ the schematic at ff 85 C for ten periods with a nominal MIM, passes on this
 cell (OUT under 5 % of VDD at the end of the hold), where it failed on the
 second-cycle cell.
 
-5.9 Wire resistance
+9.9 Wire resistance
 -------------------
 
 The same benches were run on a capacitance-only extraction of the same
 sources (``signoff sim signoff/driver.toml tran stress ratio mc leak vmin
-hold -D extraction=c``, 24 December 2026 on commit bc1230e, 6 cores). Its
+hold drive -D extraction=c``, 24 December 2026 on commit b6c1ca5, 6 cores). Its
 values are kept in ``doc/runs/c-only.csv`` and those of the sign-off run in
 ``doc/runs/rc.csv``. The figures that moved by more than 1 % are in the
-third table of Section 5.1.
+third table of Section 9.1.
 
-Wire resistance lengthens the delay by up to 5.5 % (ff 85 C) and the slew
-by up to 8 % (ff 85 C), and lowers the gain by 2 % to 4 % (81.0 to 77.9 at
-tt 85 C). The worst delay, the rise at ss -20 C, moves by 0.8 %, and the
-lowest clock at ff 85 C by 2.3 %. The energy, swing, stress, leakage,
-minimum supply and junction bias move by less than 1 %, and the yield stays
+Wire resistance lengthens the delay by up to 4.6 % (ff 85 C) and the slew
+by up to 6.7 % (ff 85 C), and lowers the gain by 1.9 % to 3.3 % (80.9 to 78.3 at
+tt 85 C). The worst delay, the rise at ss -20 C, moves by 0.6 %, and the
+lowest clock at ff 85 C by 2.4 %. The energy, swing, stress, leakage,
+minimum supply, junction bias and slowest input edge move by less than 1 %,
+and the yield stays
 at 1.0. No row changes its status, as in the second-cycle cell. The area is
 listed for the sign-off run only, because ``signoff sim`` does not measure
 the layout.
 
-5.10 Known weaknesses
----------------------
-
-The weaknesses below are open, each under a row of the pending list or named
-here.
-
-* With IN held high at ff 85 C and 0.4 V, OUT leaves the 5 % band about
-  10 us after IN rose (Section 5.8), so the lowest clock there is about
-  51 kHz. The steady 160 kHz clock is not affected, because its high phase
-  lasts 3.1 us.
-* After a stop with IN high, the next falling edge forward-biases MRN's
-  source junction by up to 0.56 V (Section 5.7). The reset of XN has a gate
-  that swings only between VDD and the opposite rail, and a reset with an
-  overdriven gate would change the architecture.
-* PW follows XP only once MBX or MBS turns on, so the first edges from a
-  discharged start forward-bias an n+ junction in PW by up to 0.49 V. The
-  vertical NPN formed by that n+, PW and the deep n-well is in neither the
-  models nor the extraction, so silicon will be worse than these figures.
-* The leakage row is missed at tt 27 C and tt 85 C, with IN held low at
-  both, where MIN conducts against MIP in the low phase.
-* The sidewall of the well diodes keeps its typical capacitance at every
-  corner (Section 5.7).
-
-6. Planted faults
-=================
-
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
-copy of the project before rebuilding it. Faults of the sizes are planted in
-the params file or in the drawn sizes that the schematic and the layout
-share, so both views carry them. Their outcomes in the sign-off run named in
-Section 5 are listed below.
-
-============  ================================================  ===============  ======================================
-fault         patch                                             must fail        outcome
-============  ================================================  ===============  ======================================
-xn_short_vdd  XN stub run on to the VDD rail (layout)           lvs              caught, XN merged into VDD in both cells
-mim_gap_cut   MIM pair 0.8 um apart (layout)                    drc              caught, capm.2a (0.84 um) and others
-quarter_cb    CN and CP cut to a quarter (params file)          spec:boost_gain  survives, gain 37.1 at tt 85 C
-lvt_swap      every nfet_01v8_lvt for nfet_01v8 (drawn sizes)   spec:yield       caught, 0 of 40 samples pass
-no_cgg        the sizing without Cgg in its charge sharing      unlisted miss    caught, 13 unlisted misses
-============  ================================================  ===============  ======================================
-
-The quarter_cb fault survives on the tool's sizing (CN and CP of 13.35 um
-on a side, a quarter of the area). The tool's CB is the energy optimum of
-its search, where the delay check keeps a margin of 26 %, so the quartered
-boost still drives the gates far past the plain inverter's. The driver's
-worse delay then rises to 28.1 ns, 22.7 ns and 18.3 ns at tt -20 C, 27 C and
-85 C, and the gain falls to 308, 94.8 and 37.1. The fault is listed under
-``driver:faults:quarter_cb``. The lvt_swap fault turns every nfet of the
-driver into a standard-threshold device, MBX and MBS included, and with it
-the plain inverter's MN, since that inverter takes the same drawn sizes. No
-mismatch sample then passes. The layout faults patch the generator, so they
-are planted in both cells, and both fail. The no_cgg fault patches the
-sizing code, and ``make agreement`` on the patched copy reports 13
-unlisted misses, so signoff counts it as caught.
-
-7. CACE datasheet
-=================
+9.10 Second simulation by CACE
+------------------------------
 
 The CACE datasheet ``views/zd_driver.yaml`` (format 5.2) is written by
 ``zarin bench driver`` with the schematic, together with ``benches/tran.sch``,
@@ -503,3 +647,63 @@ differs from it by more than 2 %.
 
 CACE runs the schematic only. Its extracted netlist, the other rows and the
 MIM pairing of the slow and fast corners are listed under ``zarin:cace``.
+
+9.11 Known weaknesses
+---------------------
+
+The weaknesses below are open, each under a row of the pending list or named
+here.
+
+* With IN held high at ff 85 C and 0.4 V, OUT leaves the 5 % band about
+  10 us after IN rose (Section 9.8), so the lowest clock there is about
+  51 kHz. The steady 160 kHz clock is not affected, because its high phase
+  lasts 3.1 us.
+* After a stop with IN high, the next falling edge forward-biases MRN's
+  source junction by up to 0.56 V (Section 9.7). The reset of XN has a gate
+  that swings only between VDD and the opposite rail, and a reset with an
+  overdriven gate would change the architecture.
+* PW follows XP only once MBX or MBS turns on, so the first edges from a
+  discharged start forward-bias an n+ junction in PW by up to 0.46 V. The
+  vertical NPN formed by that n+, PW and the deep n-well is in neither the
+  models nor the extraction, so silicon will be worse than these figures.
+* The leakage row is missed at tt 27 C and tt 85 C, with IN held low at
+  both, where MIN conducts against MIP in the low phase.
+* The sidewall of the well diodes keeps its typical capacitance at every
+  corner (Section 9.7).
+
+10. Planted faults
+==================
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project before rebuilding it. Faults of the sizes are planted in
+the params file or in the drawn sizes that the schematic and the layout
+share, so both views carry them. Their outcomes in the sign-off run named in
+Section 9 are listed below.
+
+===============  ===============================================  ==================  ===================================================
+fault            patch                                            must fail           outcome
+===============  ===============================================  ==================  ===================================================
+xn_short_vdd     XN stub run on to the VDD rail (layout)          lvs                 caught, XN merged into VDD in both cells
+mim_gap_cut      MIM pair 0.8 um apart (layout)                   drc                 caught, capm.2a (0.84 um) and others
+quarter_cb       CN and CP cut to a quarter (params file)         spec:boost_gain     survives, gain 36.7 at tt 85 C
+lvt_swap         every nfet_01v8_lvt for nfet_01v8 (drawn sizes)  spec:yield          caught, 0 of 40 samples pass
+no_cgg           the sizing without Cgg in its charge sharing     unlisted miss       caught, 13 unlisted misses
+guard_ring_open  5 nm slit across the guard ring (layout)         make guard-ring     caught, p-tap and metal 1 open in both cells
+cap_moved        CP 5 nm off CN's reflection (layout)             make mirrored-pair  caught, capm, via3 and metal 3 differ in both cells
+===============  ===============================================  ==================  ===================================================
+
+The quarter_cb fault survives on the tool's sizing (CN and CP of 13.35 um
+on a side, a quarter of the area). The tool's CB is the energy optimum of
+its search, where the delay check keeps a margin of 26 %, so the quartered
+boost still drives the gates far past the plain inverter's. The driver's
+worse delay then rises to 28.7 ns, 23.1 ns and 18.5 ns at tt -20 C, 27 C and
+85 C, and the gain falls to 302, 93.0 and 36.7. The fault is listed under
+``driver:faults:quarter_cb``. The lvt_swap fault turns every nfet of the
+driver into a standard-threshold device, MBX and MBS included, and with it
+the plain inverter's MN, since that inverter takes the same drawn sizes. No
+mismatch sample then passes. The layout faults patch the generator, so they
+are planted in both cells, and both fail. The guard_ring_open and cap_moved
+faults are caught by the project's own rules, which signoff runs as the
+faults' commands on the patched copy. The no_cgg fault patches the
+sizing code, and ``make agreement`` on the patched copy reports 13
+unlisted misses, so signoff counts it as caught.

@@ -19,25 +19,25 @@ module zd_driver (IN, OUT, VDD, VSS);
     // Icarus Verilog applies these delays only when run with -gspecify.
     specify
 `ifdef ZD_DRIVER_TT_M20
-        specparam rise_delay = 17.5122, fall_delay = 7.91995;
+        specparam rise_delay = 17.4754, fall_delay = 7.89818;
 `elsif ZD_DRIVER_TT_27
-        specparam rise_delay = 11.1446, fall_delay = 7.4021;
+        specparam rise_delay = 11.1061, fall_delay = 7.38036;
 `elsif ZD_DRIVER_TT_85
-        specparam rise_delay = 8.71608, fall_delay = 6.82702;
+        specparam rise_delay = 8.67435, fall_delay = 6.80865;
 `elsif ZD_DRIVER_SS_M20
-        specparam rise_delay = 61.737, fall_delay = 10.7898;
+        specparam rise_delay = 61.7188, fall_delay = 10.8006;
 `elsif ZD_DRIVER_SS_27
-        specparam rise_delay = 21.2422, fall_delay = 9.39156;
+        specparam rise_delay = 21.2583, fall_delay = 9.37887;
 `elsif ZD_DRIVER_SS_85
-        specparam rise_delay = 12.6781, fall_delay = 8.67576;
+        specparam rise_delay = 12.6411, fall_delay = 8.66241;
 `elsif ZD_DRIVER_FF_M20
-        specparam rise_delay = 9.32148, fall_delay = 6.31813;
+        specparam rise_delay = 9.27104, fall_delay = 6.2887;
 `elsif ZD_DRIVER_FF_27
-        specparam rise_delay = 7.70858, fall_delay = 5.87525;
+        specparam rise_delay = 7.65897, fall_delay = 5.8493;
 `elsif ZD_DRIVER_FF_85
-        specparam rise_delay = 6.35804, fall_delay = 5.69613;
+        specparam rise_delay = 6.31437, fall_delay = 5.67497;
 `else
-        specparam rise_delay = 6.35804:11.1446:61.737, fall_delay = 5.69613:7.4021:10.7898;
+        specparam rise_delay = 6.31437:11.1061:61.7188, fall_delay = 5.67497:7.38036:10.8006;
 `endif
         (IN => OUT) = (rise_delay, fall_delay);
     endspecify
