@@ -18,9 +18,9 @@ side of the swing row (Section 4).
 
 The commands are listed below. Each takes ``-kit`` (default sky130A).
 
-=====================================================================  ==========================================================
+=====================================================================  ===================================================================
 command                                                                result
-=====================================================================  ==========================================================
+=====================================================================  ===================================================================
 ``zarin char nfet_01v8_lvt pfet_01v8_lvt -l 0.35 [-j N]``              ID, width, body, Cgg and junction tables, nine corners
 ``zarin size driver -vdd 0.4 -cload 10p -fclk 160k [-o FILE]``         sizes, predictions and checks as a table, params with ``-o``
 ``zarin agreement [-j N] [-o FILE]``                                   five cases at four corners against ngspice, ``build/agreement.txt``
@@ -29,7 +29,7 @@ command                                                                result
 ``zarin bench driver [-params FILE] [-o FOLDER]``                      schematic, symbol, CACE datasheet and tran template
 ``zarin cace-check [-cace FOLDER] [-values CSV] [-o FILE]``            CACE's delay and energy against the tran bench, tt 27 C
 ``zarin layout driver [-params FILE] [-o FOLDER]``                     Magic layout, GDS, LEF and well sizes under ``build``
-=====================================================================  ==========================================================
+=====================================================================  ===================================================================
 
 ``make char`` characterises both devices at 0.35 um and the pfet again at
 0.5 um, the length of MUP. ``make size`` sizes for 10 pF, 0.4 V and 160 kHz,
@@ -56,16 +56,16 @@ Currents and capacitances are drive-normalised, so for the pfet the gate
 drive is VSG and the drain bias VSD, and a positive drive turns either
 device on.
 
-=====  =====================================================  =================================================
-table  swept                                                  value
-=====  =====================================================  =================================================
-id     drive -0.6 V to 1.2 V in 10 mV, VDS 5 mV to 1.2 V       drain current of the 5 um device (A/um)
-wid    the same drive, VDS 0.2 V, one finger of 0.42 to 7 um   drain current at 17 finger widths (A/um)
-wim    the same drive, VDS 0.2 V, four fingers of 3 to 6.25 um drain current at 7 finger widths (A/um)
+=====  =======================================================  ========================================================
+table  swept                                                    value
+=====  =======================================================  ========================================================
+id     drive -0.6 V to 1.2 V in 10 mV, VDS 5 mV to 1.2 V        drain current of the 5 um device (A/um)
+wid    the same drive, VDS 0.2 V, one finger of 0.42 to 7 um    drain current at 17 finger widths (A/um)
+wim    the same drive, VDS 0.2 V, four fingers of 3 to 6.25 um  drain current at 7 finger widths (A/um)
 bid    the same drive, VDS 0.2 V, body bias -0.4 V to 0.4 V     drain current of the 5 um device at 9 body biases (A/um)
-cgg    drive -1.2 V to 1.2 V in 20 mV, VDS 0, 0.2, 0.4, 0.6    small-signal gate capacitance at 1 MHz
-cj     reverse bias 0 V to 1.2 V                               drain capacitance of an off device, MIM, overlap
-=====  =====================================================  =================================================
+cgg    drive -1.2 V to 1.2 V in 20 mV, VDS 0, 0.2, 0.4, 0.6     small-signal gate capacitance at 1 MHz
+cj     reverse bias 0 V to 1.2 V                                drain capacitance of an off device, MIM, overlap
+=====  =======================================================  ========================================================
 
 The current is interpolated in ln(ID) along the drive. Along the drain bias
 it is interpolated in 1 - exp(-VDS/UT) below 0.1 V, the shape of a
@@ -100,7 +100,7 @@ end of the table reads that end.
 While IN is high, XN and GN form one floating island through MTN, and while
 IN is low, XP and GP form another through MTP. Each edge of IN moves a boost
 node by VDD CB / (CB + Cgg + Cpar), and the gate starts from the opposite
-rail, so the boosted drive is
+rail, so the boosted drive is::
 
     |VGS| = (2 VDD - d) CB / (CB + Cgg + Cpar)
 
@@ -119,12 +119,12 @@ the benches measure it, because at 0.3 V the boost nodes have not settled by
 then. In each half period the held island droops through the off currents
 that drain it, and the other side is reset.
 
-==============  ============================================================  ================================================
+==============  ============================================================  ===================================================
 half period     droop of the held island                                      reset
-==============  ============================================================  ================================================
-IN high         XN and GN through MRN (gate at XN) and MDN (gate at VSS)       XP to VSS through MRP (gate IN, body PW), GP by MUP
-IN low          XP and GP through MRP (body PW), MBX from PW, MUP via MTP      GN to VSS by MDN, XN to VDD by MRN (gate GN)
-==============  ============================================================  ================================================
+==============  ============================================================  ===================================================
+IN high         XN and GN through MRN (gate at XN) and MDN (gate at VSS)      XP to VSS through MRP (gate IN, body PW), GP by MUP
+IN low          XP and GP through MRP (body PW), MBX from PW, MUP via MTP     GN to VSS by MDN, XN to VDD by MRN (gate GN)
+==============  ============================================================  ===================================================
 
 The reset of XN sets the yield corner. MRN's gate is GN, and MDN (gate INB
 at VDD) takes most of the half period to empty GN at 0.3 V, so MRN conducts
@@ -197,9 +197,9 @@ time from IN at VDD/2 to OUT at VDD/2.
 The energy per cycle is the sum of the parts below, as the tran bench counts
 the energy of VDD and IN together.
 
-=================  ==========================================================================
+=================  ===============================================================================================
 part               charge or loss
-=================  ==========================================================================
+=================  ===============================================================================================
 load               CL VDD^2
 sharing            the step of each transfer, C1 C2 / (C1 + C2) dV^2 / 2
 dump and reset     GN emptied by MDN and GP filled by MUP, XN and XP brought back to their rails
@@ -208,7 +208,7 @@ control            the charge of INB on both edges
 crowbar            the device that the edge turns off, while MUP or MDN brings its gate back at its own drain bias
 static             MIN against MIP over the low phase
 leakage            MN, MP and MIP off over their half periods
-=================  ==========================================================================
+=================  ===============================================================================================
 
 2.5 Wiring
 ----------
@@ -257,15 +257,15 @@ The limits are read from the locked specification, and every check is made
 at the requested load and clock, at the supply of its row and at the
 requested supply. The printed table names the supply of each line.
 
-==========  =====================================================================  =============================================
-check       condition                                                              limit
-==========  =====================================================================  =============================================
-delay       both edges at each corner of the delay row, at the row's 0.4 V          80 % of the row (20 % margin)
-delay       below 0.4 V, both edges at tt (three temperatures) and ss 27 C          80 % of the yield row's 500 ns
-yield       both edges at ss 27 C, at the row's 0.3 V and the requested supply      the row's 500 ns over the mismatch margin
-hold        ff 85 C, at the requested supply and at the swing row's 0.4 V          boost still holding at the end of a half period
-stress      ff at -20 C, 27 C and 85 C, at the row's 0.6 V and the requested supply the row's 1.8 V
-==========  =====================================================================  =============================================
+======  =======================================================================  ===============================================
+check   condition                                                                limit
+======  =======================================================================  ===============================================
+delay   both edges at each corner of the delay row, at the row's 0.4 V           80 % of the row (20 % margin)
+delay   below 0.4 V, both edges at tt (three temperatures) and ss 27 C           80 % of the yield row's 500 ns
+yield   both edges at ss 27 C, at the row's 0.3 V and the requested supply       the row's 500 ns over the mismatch margin
+hold    ff 85 C, at the requested supply and at the swing row's 0.4 V            boost still holding at the end of a half period
+stress  ff at -20 C, 27 C and 85 C, at the row's 0.6 V and the requested supply  the row's 1.8 V
+======  =======================================================================  ===============================================
 
 Below 0.4 V the specification sets only the yield row, so the delay check
 there takes the yield row's limit at the corners that the typical rows and
@@ -496,22 +496,22 @@ driver`` refuses a params file outside them before Magic is started.
 The figures of the tool that signoff does not simulate are compared once
 with an independent source, as listed below.
 
-==================  ====================================================  ====================================  =========================
+==================  ====================================================  ====================================  ============================
 figure              second source                                         result                                test
-==================  ====================================================  ====================================  =========================
-Cgg table           Cox L at 1.2 V drive, toxe from the kit's model        ratio 1.019 (nfet), 0.999 (pfet)      ``char-7.1``, ``char-7.2``
-ID table            an ngspice operating point of a fresh deck             ratio 1.0000 at 0.4 V and 0.2 V       ``char-7.3`` to ``char-7.5``
-width ratio         operating points of the finger and of 5 um             within 2 % (2.5 um and five fingers)  ``char-8.2``, ``char-8.6``
-body factor         operating points at the body bias and at zero          within 2 % (nfet forward, pfet back)  ``char-9.2``, ``char-9.3``
-moves of PW         the pw_kick bench on the drawn schematic, ss 27 C      0.158 V against 0.170 V               ``size-15.3``
-boost level         the tran bench's ``vgn_v`` and ``vgp_v``, drawn        within 2 % at tt 27 C, 0.4 V          ``size-6.1``
-charge sharing      the expression by hand                                 0.7619 V for 2 pF, 60 fF and 40 fF    ``size-5.1``, ``size-5.2``
-wiring              the extracted second-cycle cell at ss -20 C            93.7 ns against 89.0 ns (miss)        ``size-13.1``, ``size-13.2``
-wiring              the extracted signed-off cell, ss -20 C and each net   59.0 ns against 61.7 ns, nets 15 %    ``size-13.3``, ``size-13.4``
-delay and energy    the tran bench on each sized schematic                 Section 4                             ``make agreement``
-yield and rows      ``signoff sim`` of the sized schematic                 Section 5                             ``make sized-check``
-rows after layout   the sign-off run of the generated cell                 every binding row met                 ``make signoff``
-==================  ====================================================  ====================================  =========================
+==================  ====================================================  ====================================  ============================
+Cgg table           Cox L at 1.2 V drive, toxe from the kit's model       ratio 1.019 (nfet), 0.999 (pfet)      ``char-7.1``, ``char-7.2``
+ID table            an ngspice operating point of a fresh deck            ratio 1.0000 at 0.4 V and 0.2 V       ``char-7.3`` to ``char-7.5``
+width ratio         operating points of the finger and of 5 um            within 2 % (2.5 um and five fingers)  ``char-8.2``, ``char-8.6``
+body factor         operating points at the body bias and at zero         within 2 % (nfet forward, pfet back)  ``char-9.2``, ``char-9.3``
+moves of PW         the pw_kick bench on the drawn schematic, ss 27 C     0.158 V against 0.170 V               ``size-15.3``
+boost level         the tran bench's ``vgn_v`` and ``vgp_v``, drawn       within 2 % at tt 27 C, 0.4 V          ``size-6.1``
+charge sharing      the expression by hand                                0.7619 V for 2 pF, 60 fF and 40 fF    ``size-5.1``, ``size-5.2``
+wiring              the extracted second-cycle cell at ss -20 C           93.7 ns against 89.0 ns (miss)        ``size-13.1``, ``size-13.2``
+wiring              the extracted signed-off cell, ss -20 C and each net  59.0 ns against 61.7 ns, nets 15 %    ``size-13.3``, ``size-13.4``
+delay and energy    the tran bench on each sized schematic                Section 4                             ``make agreement``
+yield and rows      ``signoff sim`` of the sized schematic                Section 5                             ``make sized-check``
+rows after layout   the sign-off run of the generated cell                every binding row met                 ``make signoff``
+==================  ====================================================  ====================================  ============================
 
 7. Weaknesses
 =============
