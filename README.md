@@ -40,7 +40,7 @@ bin/zarin views driver -params design/zd_driver.params -delays design/zd_driver.
 
 The model gives min:typ:max over the corners, with typ at tt 27 C, or the delays of one corner where `ZD_DRIVER_<CORNER>` is defined (`+define+ZD_DRIVER_SS_M20`). Icarus Verilog applies them only with `-gspecify`. `make delays-check` fails when the table and the run just made differ in their corners or by more than 2 % in a delay, and after a change that moves the delays, the table is written again from a passing run and the Verilog is copied to `views/`.
 
-On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 42 min 31 s on 24 December 2026 (commit f98c4fd). Of that, signoff gave 656 s to the benches of the sign-off run and 897 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The rest is the tests with the device tables, `make size`, `make agreement`, `make sized-check` and the build of both cells; the run prints no time for each of them. Its values table, agreement table and sized-check table equal, byte for byte, those of the sign-off run of commit bc1230e that the datasheet tables were written from. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
+On a clean clone with an empty HOME, pinned to 2 cores, `.ci/run` took 51 min 11 s on 24 December 2026 (commit e8e2f14). Of that, signoff gave 988 s to the benches of the sign-off run and 908 s to the planted faults, where the Cgg fault runs the agreement twice more (clean and patched copy). The tests run on one core beside `make size`, `make agreement`, `make sized-check` and the CACE steps, and all of these with the device tables and the build of both cells took the rest; the run prints no time for each of them. Its values table, agreement table and sized-check table equal, byte for byte, those of the sign-off run of commit b6c1ca5 that the datasheet tables were written from. The sign-off runs solve with KLU, which halves the time of the extracted benches against the default solver and leaves every figure of the values table as it was. CI allows 60 min.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed, with their reasons, in `signoff/pending`.
 
