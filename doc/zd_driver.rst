@@ -56,7 +56,7 @@ IN edges                 5 ns from an ideal source (Section 4 for a real driver)
 temperature              -20 C, 27 C and 85 C
 process                  tt, ss with the low MIM corner, ff with the high one
 yield                    ss 27 C and 0.3 V, 40 mismatch samples, delay at most 500 ns and swing at least 90 %
-stress, junction bias    ff at 0.6 V; the low junction bias row at 0.4 V at every corner
+stress, junction bias    ff at 0.6 V, and the low junction bias row at 0.4 V at every corner
 leakage                  tt, clock stopped for ten periods with IN low and with IN high
 start                    every bench starts from the discharged state and measures its sixth cycle
 =======================  ===========================================================
@@ -89,9 +89,9 @@ and it must supply the charge above at every edge. At tt 27 C the row holds
 up to 224 kohm, with edges of several hundred nanoseconds. At ff 85 C it
 holds up to 100 kohm, misses the delay row at 112 kohm (122.5 ns), and at
 178 kohm OUT no longer switches (swing 0.18 %). The cause of that loss was
-not traced. The charge that the bench draws over one rising edge equals the tran
-bench's input capacitance times 0.4 V within 5 ppm at the three corners,
-which is a second measure of the input_cap row.
+not traced. The charge that the bench draws over one rising edge equals
+the tran bench's input capacitance times 0.4 V within 5 ppm at the three
+corners, which is a second measure of the input_cap row.
 
 5. Hand-over views
 ==================
@@ -319,9 +319,9 @@ Every figure in this section is from the sign-off run of commit b6c1ca5
 simulates the netlist extracted with wire resistance
 (``parasitics = "rc"``) and solves with KLU. Slow corners use the low MIM
 corner and fast corners the high one. The tables are written by ``make
-tables`` with ``doc/figures.tcl`` and ``doc/printed.tcl`` from that run, and
-must not be edited by hand. The second-cycle cell's figures come from the CI
-run of commit 6a3ccd2 (``.ci/run`` on a clean clone, 2 cores,
+tables`` with ``doc/figures.tcl``, ``doc/printed.tcl`` and ``doc/pins.tcl``
+from that run, and must not be edited by hand. The second-cycle cell's
+figures come from the CI run of commit 6a3ccd2 (``.ci/run`` on a clean clone, 2 cores,
 23 December 2026), whose values are kept in ``doc/runs/second-cycle.csv``.
 
 9.1 Specification
