@@ -430,6 +430,13 @@ list under which it stays open.
        mirrored-pair`` and the fault ``cap_moved``, ``make lef-check`` and
        ``lefpins-*``, ``rules-*``, ``layout-4.2`` (drawn wells against
        KLayout), and the sign-off run named in the datasheet.
+   * - 38
+     - Documents gave the cell for 0.3 V; its swing row fails there at
+       tt -20, ss -20 and ff 85 C. The ss -20 C drive bound fails once PW
+       settles.
+     - medium
+     - Datasheet, README and pending list say so.
+     - ``zarin:crossings``
 
 2. Hazards added
 ================

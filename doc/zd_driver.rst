@@ -17,12 +17,13 @@ resistance.
 
 .. include:: tables/summary.rst
 
-Every binding row is met after extraction, the yield row with all 40
-samples. Of the stretch rows, the area row is met, the leakage row is missed
-at tt 27 C and tt 85 C, and both junction bias rows are missed at every
-corner. The other stretch rows have no limit and are printed only. Each
-missed row stands in the pending list with its figures, and Section 9
-describes each bench.
+Every binding row is met after extraction at the supplies of Section 3,
+the yield row with all 40 samples. At 0.3 V the swing row fails at
+tt -20 C, ss -20 C and ff 85 C (pending row ``zarin:crossings``). Of the
+stretch rows, the area row is met, the leakage row is missed at tt 27 C and
+tt 85 C, and both junction bias rows are missed at every corner. The other
+stretch rows have no limit and are printed only. Each missed row stands in
+the pending list with its figures, and Section 9 describes each bench.
 
 2. Pins
 =======
@@ -81,17 +82,23 @@ The figures at three corners are listed below.
 
 .. include:: tables/drive.rst
 
-The slow corner binds. At ss -20 C the delay row holds with up to 56.2 kohm
-in series with IN, where IN rises in 36.1 ns and falls in 19.9 ns, and the
-next step of the ladder (63.1 kohm) misses it with 103.4 ns. A stage that
-drives IN must therefore give edges of about 36 ns or faster at that corner,
-and it must supply the charge above at every edge. At tt 27 C the row holds
-up to 224 kohm, with edges of several hundred nanoseconds. At ff 85 C it
-holds up to 100 kohm, misses the delay row at 112 kohm (122.5 ns), and at
-178 kohm OUT no longer switches (swing 0.18 %). The cause of that loss was
-not traced. The charge that the bench draws over one rising edge equals
-the tran bench's input capacitance times 0.4 V within 5 ppm at the three
-corners, which is a second measure of the input_cap row.
+The slow corner binds. On this bench, at ss -20 C, the delay row holds with
+up to 56.2 kohm in series with IN, where IN rises in 36.1 ns and falls in
+19.9 ns, and the next step of the ladder (63.1 kohm) misses it with
+103.4 ns. A stage that drives IN must supply the charge above at every edge.
+At tt 27 C the row holds up to 224 kohm, with edges of several hundred
+nanoseconds. At ff 85 C it holds up to 100 kohm, misses the delay row at
+112 kohm (122.5 ns), and at 178 kohm OUT no longer switches (swing 0.18 %).
+The cause of that loss was not traced. The charge that the bench draws over
+one rising edge equals the tran bench's input capacitance times 0.4 V within
+5 ppm at the three corners, which is a second measure of the input_cap row.
+
+The drive bench, like the tran bench, leaves out the two well junctions that
+the extraction lacks (Section 8). With the PW junction in, PW at ss -20 C
+settles later than the sixth cycle that the bench reads, and once it has
+settled, 56.2 kohm in series with IN fails the delay row at that corner. The
+stage that drives IN at ss -20 C must therefore be stronger than the drive
+table and the input_edge row give.
 
 5. Hand-over views
 ==================
@@ -159,18 +166,21 @@ made lacks a corner of that table or differs from it by more than 2 %.
 6. Design
 =========
 
-``zd_driver`` is an inverter for large capacitive loads at supplies of 0.3 V
-to 0.6 V on sky130A. Its NMOS gate is kicked to about 2VDD while IN is high
-and its PMOS gate to about -VDD while IN is low, so that both output devices
-leave the subthreshold region in which a plain inverter at 0.4 V works. Two
-MIM boost capacitors of equal size (CN and CP) each have one plate on IN, so
-both kicks are instant. The other plate of each is a boost node (XN, XP) that
-is reset in the opposite phase and switched onto the output gate through a
-transfer device. A split-input inverter (MIP gated by IN, MIN gated by the
-boosted XN) drives the one control signal INB, which switches MTN, MDN, MTP
-and MUP on the same edge, so no plain-VDD NMOS edge lies in the path from IN
-to OUT. This is topology A of the architecture (zarin-drive architecture,
-Section 3.2).
+``zd_driver`` is an inverter for large capacitive loads on sky130A, sized by
+the tool, which accepts requests for supplies of 0.3 V to 0.6 V. The
+signed-off cell is sized at 0.4 V and fails the swing row at 0.3 V at
+tt -20 C, ss -20 C and ff 85 C. Section 9.6 gives the lowest supply that the
+vmin bench found at three corners, with the yield row's 500 ns and 90 %. Its
+NMOS gate is kicked to about 2VDD while IN is high and its PMOS gate to about
+-VDD while IN is low, so that both output devices leave the subthreshold
+region in which a plain inverter at 0.4 V works. Two MIM boost capacitors of
+equal size (CN and CP) each have one plate on IN, so both kicks are instant.
+The other plate of each is a boost node (XN, XP) that is reset in the
+opposite phase and switched onto the output gate through a transfer device.
+A split-input inverter (MIP gated by IN, MIN gated by the boosted XN) drives
+the one control signal INB, which switches MTN, MDN, MTP and MUP on the same
+edge, so no plain-VDD NMOS edge lies in the path from IN to OUT. This is
+topology A of the architecture (zarin-drive architecture, Section 3.2).
 
 PMOS devices on XN (MRN, MTN) sit in an n-well of their own tied to XN. The
 NMOS devices on XP (MRP, MTP) sit in an isolated p-well (PW) inside a deep
@@ -329,8 +339,10 @@ figures come from the CI run of commit 6a3ccd2 (``.ci/run`` on a clean clone, 2 
 
 .. include:: tables/figures.rst
 
-Every binding row is met after extraction, the yield row with all 40
-samples. Of the stretch rows, the area row is met, the leakage row is
+Every binding row is met after extraction at the supplies of Section 3,
+the yield row with all 40 samples. At 0.3 V the swing row fails at
+tt -20 C, ss -20 C and ff 85 C (pending row ``zarin:crossings``). Of the
+stretch rows, the area row is met, the leakage row is
 missed at tt 27 C and tt 85 C, and both junction bias rows are missed at
 every corner, as in the second-cycle cell. The remaining stretch rows have
 no limit and are printed only. The row ``input_edge`` came after the
@@ -340,7 +352,8 @@ second-cycle cell, which has no figure for it.
 ---------------------
 
 The tran bench clocks IN at 160 kHz from a zero state, loads OUT with 10 pF
-and measures the sixth cycle. The delay of each edge and the settling count
+and measures the sixth cycle. It does not add the two well junctions that
+the extraction lacks (Section 8). The delay of each edge and the settling count
 are listed below.
 
 .. include:: tables/tran.rst
@@ -359,6 +372,11 @@ corner gives 5, and ss -20 C settles last, after 4 cycles. A copy of the
 tran deck that ran 14 cycles on the first cell's capacitance-only
 extraction, outside CI, found its sixth cycle within 2 % of the settled one.
 That run was not repeated on this cell.
+
+These counts and delays hold only without the well junctions. With the PW
+junction in, PW at ss -20 C settles after more cycles than the bench runs,
+and the rise and the slew there come out longer than the figures of this
+section and of Section 9.1.
 
 9.3 Boost gain
 --------------
@@ -670,6 +688,8 @@ here.
   both, where MIN conducts against MIP in the low phase.
 * The sidewall of the well diodes keeps its typical capacitance at every
   corner (Section 9.7).
+* The cell is sized at 0.4 V and fails the swing row at 0.3 V at tt -20 C,
+  ss -20 C and ff 85 C (pending row ``zarin:crossings``).
 
 10. Planted faults
 ==================

@@ -1,6 +1,6 @@
 # zarin-drive
 
-zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads from supplies of 0.3 V to 0.6 V on SKY130 (sky130A). Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The driver that is signed off is the tool's own sizing, kept in `design/zd_driver.params`: its xschem schematic, symbol and CACE datasheet are written by `bin/zarin bench driver`, its layout by a Magic Tcl generator with the kit's device generators that `bin/zarin layout driver` runs, and all are built from source and judged by `signoff`. The sizing tool, `bin/zarin`, characterises the kit's devices, sizes the driver for a requested supply, load and clock, and proves its model against ngspice, as the document "zarin size driver, sizing model" describes.
+zarin-drive sizes, draws and signs off bootstrapped drivers that clock large capacitive loads on SKY130 (sky130A), and its sizing tool accepts requests for supplies of 0.3 V to 0.6 V. Its first block, `zd_driver`, is an inverter whose NMOS gate is kicked to about 2VDD and whose PMOS gate is kicked to about -VDD by two MIM boost capacitors, so that it drives 10 pF at 160 kHz from 0.4 V with delays of tens of nanoseconds where a plain inverter of the same size needs microseconds. The signed-off cell, sized at 0.4 V, fails the swing row at 0.3 V at tt -20 C, ss -20 C and ff 85 C; Section 9.6 of its datasheet, "zd_driver, bootstrapped clock driver", gives the lowest supply that its vmin bench found at three corners, with a delay of at most 500 ns and a swing of at least 90 %. The driver that is signed off is the tool's own sizing, kept in `design/zd_driver.params`: its xschem schematic, symbol and CACE datasheet are written by `bin/zarin bench driver`, its layout by a Magic Tcl generator with the kit's device generators that `bin/zarin layout driver` runs, and all are built from source and judged by `signoff`. The sizing tool, `bin/zarin`, characterises the kit's devices, sizes the driver for a requested supply, load and clock, and proves its model against ngspice, as the document "zarin size driver, sizing model" describes.
 
 ## 1. Set-up
 
